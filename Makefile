@@ -1,0 +1,43 @@
+# jalon-energy build and verification targets
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= tones
+CORNER ?= tt
+
+.PHONY: setup tables sim bench test ci clean
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is missing"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "the IHP SG13G2 kit is missing under PDK_ROOT"; exit 1; }
+	@touch $@
+
+setup: build/.setup
+
+tables: setup
+	$(PYTHON) -m energy.tables
+
+# the main job: the three-tone bench of the whole unit at the typical corner
+sim: setup
+	$(SIGNOFF) sim signoff/energy.toml tones --corner tt
+
+# any one bench at one corner, e.g. make bench BENCH=delay CORNER=slow_cold
+bench: setup
+	$(SIGNOFF) sim signoff/energy.toml $(BENCH) --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+ci: tables
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

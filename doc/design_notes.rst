@@ -1,0 +1,172 @@
+Design notes
+============
+
+Each entry is a failure met while the unit was built, with its cause and the fix that was kept.
+Figures name the run that showed them. All runs are on the schematic (no layout exists yet).
+
+Transconductor
+--------------
+
+Output scale
+   Two complementary outputs of ±2i from a pair with 75 nA tails cannot be had with six 75 nA
+   branches, since an output leg that carries 75 − i needs a second device carrying the same
+   current. Fix: each side of the pair is split into two equal halves on a common gate and source
+   (150 nA tails). One half feeds an output through a PMOS cascode, the other half goes through an
+   NMOS low-voltage cascode mirror into the opposite output, so outa = (75 − i) − (75 + i) = −2i.
+   The two merged pairs halve the degeneration resistor to 12 rhigh segments. The transconductor
+   draws 330 nA with its bias.
+
+rhigh segment value
+   One w = 0.5 µm, l = 100 µm rhigh segment simulates at 324 kΩ at tt with its heads, 471 kΩ at
+   slow_cold and 212 kΩ at fast_hot, not the 272 kΩ of the sheet resistance alone. R and Rf are
+   sized in segments of the same geometry, so the gain depends on their count only (12 for R,
+   16 for Rf).
+
+Pair in triode at slow_cold
+   The PMOS cascode gates first came from a two-diode NMOS stack (1.29 V at tt, 1.55 V at
+   slow_cold). At slow_cold the pair drains ran out of room and the 150 mV output fell to 1.5 nA
+   (gm_dc.sp). Fix: the PMOS cascodes share the low NMOS cascode bias (0.58 to 0.78 V).
+
+NMOS mirror near triode
+   The output mirror drains sat at 66 to 90 mV. Fix: W = 8 µm cascodes on a four-deep bias diode,
+   which keeps 0.09 to 0.11 V across the sweep at every corner.
+
+Rectifier and summing mirror
+----------------------------
+
+Summing mirror ratio drift
+   The 2:1 ratio rose from 0.500 to 0.517 at 70 nA because the bottom devices reached triode
+   (83 mV drain). Fix: longer, narrower input strings and a higher cascode bias.
+
+Pedestal residue
+   Ratios made of series strings against a parallel diode left 39 to 52 pA of standing current
+   at isum. Fix: parallel-only unit ratios (20-unit and 10-unit diodes), now 4 to 10 pA
+   (sum_mirror_dc.sp).
+
+F − S offset
+   The flip input sat 50 to 58 mV below the summing input after the summing strings changed
+   and the rectifier's replica did not. Fix: the replica and the standing sink use the same
+   strings as the summing input, giving +5 to +11 mV (rectifier_dc.sp).
+
+Comparator
+----------
+
+Self-biased buffer
+   A Bazes (complementary self-biased) buffer driven by the decision nodes sat with its NMOS half
+   off, because the decision nodes were at 0 to 0.65 V. With the decision circuit lifted to about
+   1 V the Bazes core worked at all three corners (81 nA), but its high output level is only
+   about 2.2 V, so a plain inverter behind it draws 5 µA at tt and 14 µA at fast_hot, and a
+   starved or long inverter made the delay 11 to 12 µs. Fix kept for now: a PMOS-input
+   differential buffer fed from the comparator's own 20 nA bias. This departs from the
+   specification's self-biased buffer and stays on the pending list.
+
+Slow preamplifier
+   Long diode loads (eight 10 µm units in series) gave a gain of only 4.5 with about 120 fF a
+   node, and diode plus cross-coupled loads gave 6.5 with 350 fF and a 9.2 µs delay. Fix: each
+   preamplifier load is a matched current sink carrying 40 of the 50 nA, with a small diode for
+   the rest, so the gain is set by the current split and the node is a few fF.
+
+Decision circuit wind-up
+   With equal β the decision circuit has no differential conductance, so between crossings its
+   low node falls into the triode clamp of the cross-coupled device and must unwind at the next
+   crossing (3.0 µs at tt). Fix: replica-biased floor clamps that are off at balance and hold the
+   low node below it (1.2 µs). A 5 nA or 10 nA clamp reference in the first clamp design made
+   the decision circuit a plain low-gain amplifier, so the buffer's own offset took over (rise
+   4.8 µs, or q switching before the input crossed).
+
+Preamplifier collapse
+   When one side of the pair carried less than its 40 nA sink, that output fell to about 0.05 V,
+   and at the next crossing it climbed about 0.5 V within one time step while the regenerative
+   stages fired. The whole unit then stopped with "Timestep too small" at the first zero
+   crossings of 150 mV inputs, and the comparator alone did so with a 4 µs maximum step. Fix:
+   floor clamps on pa and pb, fed from the preamplifier tail and biased by a replica, keep the
+   low side within about 150 mV of balance.
+
+Sink reference under mismatch
+   Preamplifier sinks fed from their own 20 nA reference drifted against the tail under
+   mismatch, giving offsets up to 5.9 mV and inverted trip points. Fix: the sinks mirror the
+   lift diode that carries both load diodes, so the split is set by unit ratios alone (sink four
+   times the diode).
+
+Rise and fall delay mismatch
+   The buffer's pull-up path has two mirrors and its pull-down one, and their DIBL differed, so
+   q rose at +29 mV and fell at −14.5 mV of decision swing (rise 3.05 µs, fall 2.16 µs). Fix:
+   3 µm lengths in the two series mirrors and 1 µm in the single one (2.21 µs both).
+
+Latch under mismatch
+   With 1 µm² decision devices, mismatch made the equal-β quad a weak latch, with up to 5.8 mV
+   of trip-point spread and time-step failures at crossings. Fix: 0.7/2.8 µm quad devices,
+   a higher preamplifier gain, and 5 nA clamp references that leave a small leak at balance.
+   The largest spread over 40 seeds is now 0.31 mV.
+
+Buffer slewing
+   A 20 nA buffer tail slewed its output for about 1 µs. Fix: 40 nA tail.
+
+Current at an exactly balanced input (open)
+   The clamps leave the decision circuit a high-gain amplifier rather than a latch, so with its
+   input exactly at zero the comparator settles at balance. The buffer output then sits at
+   1.17 V, q at 2.86 V, and the output inverter draws 23.7 µA at tt (18.6 µA at slow_cold,
+   31.4 µA at fast_hot), against 277 nA away from balance. The start-up bench shows it as about
+   50 µA of supply with channels b and c held at exactly zero. Starving the output inverter from
+   five bias units (100 nA) bounded this to 0.38 µA, but added about 0.9 µs of delay and made
+   the whole unit stop with "Timestep too small" at the first crossing at slow_cold, so it was
+   not kept. The item stays on the pending list.
+
+IV converter
+------------
+
+Phase margin
+   The first compensation (0.8 pF Miller capacitor, 650 kΩ zero resistor) gave 42° at idle, and
+   34° without the resistor, because the output pole sat close to crossover and the right
+   half-plane zero was not cancelled. Fix: 1.36 pF with 1.3 MΩ (four rhigh segments), 64.8° at
+   tt (stability.sp).
+
+Offset against margin
+   A two-deep load mirror halves the random offset of the first stage but moved the mirror pole
+   towards 30 kHz and the margin to 45 to 51°. The single-unit mirror is kept, with about
+   1.3 mV of random output offset (two mismatch seeds of iv_dc.sp).
+
+Bias bank
+---------
+
+Reference pin held near vdd
+   A PMOS common gate held the iref pin a few hundred mV below vdd, so that the source's 100 MΩ
+   shunt added a small constant current. Its gate bias came from the bank's own output, and in
+   the whole unit the operating point did not converge and left the pin above vdd
+   (dc_offset.sp at tt). Fix: iref goes straight into the cascoded diode stack, so the pin sits
+   near 1.3 V and the shunt adds about 20 nA at 3.3 V, which every bias scales with.
+
+Simulation
+----------
+
+Timestep too small at zero crossings
+   The whole unit stopped with "Timestep too small" at comparator decisions, at first wherever
+   the comparator's preamplifier had collapsed (see above), and afterwards still at slow_cold with
+   a 2 µs maximum step in the asymmetry bench, where all three comparators regenerate at once.
+   ngspice names the node iref in every such message, but decoupling iref and the mirror gate
+   line with 0.6 pF each changed nothing, and a dump of the last time points showed the decision
+   nodes regenerating. Fix: reltol = 1e-4, abstol = 1e-14, chgtol = 1e-17 and a 1 µs maximum
+   step in the transient benches (0.5 µs in the delay bench). A larger step or the default
+   tolerances failed at one corner or another.
+
+Slow runs at slow_cold
+   At slow_cold every time point cost about four times as much as at tt (113 against 27 ms in
+   a 0.6 ms delay run), and the tones bench took over 17 CPU minutes. rusage showed 233 of the
+   283 s in matrix factorisation, with the sparse solver re-pivoting at almost every iteration.
+   Fix: rshunt = 1e13 in every transient bench, a 10 TΩ leak from each node to ground (at most
+   0.36 pA a node), which took the factor time of a 2.5 ms asymmetry run at slow_cold from
+   minutes to 6 s. A 1 TΩ shunt was as fast but raised the 0 mV pedestal of dc_offset.sp from
+   0.08 mV to 0.39 mV, and 100 TΩ was slow again.
+   Looser pivot thresholds (pivtol = 1e-20, pivrel = 1e-5) were as fast but less robust, and
+   KLU was slower than the default solver at tt.
+
+Operating point of a latch at balance
+   A delay bench that started its sine at zero left the comparators exactly at balance at the
+   operating point. With a decision circuit of unequal β (the planted fault) the operating point
+   failed, the transient started from a wrong state, and the run stopped at 46 µs. Fix: the
+   delay stimulus starts at its positive peak, so the comparator is decided at time zero.
+
+Duplicate tolerance option
+   A reltol given both in the configuration and in each deck made the operating point fail its
+   gmin and source stepping, and the transient then started from a wrong state. Fix: the
+   tolerances are given once, in the benches.

@@ -1,0 +1,1 @@
+"""jalon-energy design scripts: simulation runs, sizing tables and measurements."""

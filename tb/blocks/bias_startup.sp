@@ -1,0 +1,61 @@
+Bias bank start-up on a 10 us supply ramp
+
+.include circuits/bias_bank.spice
+
+Vdd vdd 0 pwl(0 0 10u {vdd})
+
+* 100 nA reference with its source impedance
+Iref vdd iref 100n
+Rref vdd iref 100meg
+Cref vdd iref 0.5p
+
+Xbias vdd 0 iref ib_gm_a ib_cmp_a ib_rec_a ib_gm_b ib_cmp_b ib_rec_b ib_gm_c ib_cmp_c ib_rec_c
++ ib_sum ib_iv bias_bank
+
+* local PMOS diodes, each through an ammeter
+V1 vdd s1 0
+XD1 ib_gm_a ib_gm_a s1 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V2 vdd s2 0
+XD2 ib_cmp_a ib_cmp_a s2 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V3 vdd s3 0
+XD3 ib_rec_a ib_rec_a s3 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V4 vdd s4 0
+XD4 ib_gm_b ib_gm_b s4 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V5 vdd s5 0
+XD5 ib_cmp_b ib_cmp_b s5 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V6 vdd s6 0
+XD6 ib_rec_b ib_rec_b s6 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V7 vdd s7 0
+XD7 ib_gm_c ib_gm_c s7 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V8 vdd s8 0
+XD8 ib_cmp_c ib_cmp_c s8 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V9 vdd s9 0
+XD9 ib_rec_c ib_rec_c s9 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V10 vdd s10 0
+XD10 ib_sum ib_sum s10 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+V11 vdd s11 0
+XD11 ib_iv ib_iv s11 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.options method=gear reltol=1e-4
+
+.control
+tran 0.1u 200u
+let last = length(v11#branch) - 1
+let inom = v11#branch[last]
+let err = abs(v11#branch/inom - 1)
+let k = last
+dowhile k > 0
+  if err[k] > 0.02
+    break
+  end
+  let k = k - 1
+end
+let tsettle_us = time[k]*1e6
+let iend_na = inom*1e9
+let over = v(iref) - v(vdd)
+let over_max = maximum(over)
+echo "iout_end_na = $&iend_na"
+echo "settle_2pct_us = $&tsettle_us"
+echo "pin_above_vdd_max_v = $&over_max"
+.endc
+.end
