@@ -63,8 +63,9 @@ Self-biased buffer
 Slow preamplifier
    Long diode loads (eight 10 µm units in series) gave a gain of only 4.5 with about 120 fF a
    node, and diode plus cross-coupled loads gave 6.5 with 350 fF and a 9.2 µs delay. Fix: each
-   preamplifier load is a matched current sink carrying 40 of the 50 nA, with a small diode for
-   the rest, so the gain is set by the current split and the node is a few fF.
+   preamplifier load is a matched current sink carrying most of the branch current, with a small
+   diode for the rest, so the gain is set by the current split (about 10) and the node is a few
+   fF.
 
 Decision circuit wind-up
    With equal β the decision circuit has no differential conductance, so between crossings its
@@ -121,6 +122,11 @@ Phase margin
    half-plane zero was not cancelled. Fix: 1.36 pF with 1.3 MΩ (four rhigh segments), 64.8° at
    tt (stability.sp).
 
+Gain too high
+   Rf was first 16 segments, sized against a 29-segment degeneration resistor. With the
+   transconductor's R at 12 segments the gain came out at 1.18 V/V at tt (transfer.sp). Fix: 14
+   segments, 1.036 V/V at tt (tones.sp), with 66.7° of margin left (stability.sp).
+
 Offset against margin
    A two-deep load mirror halves the random offset of the first stage but moved the mirror pole
    towards 30 kHz and the margin to 45 to 51°. The single-unit mirror is kept, with about
@@ -165,6 +171,19 @@ Operating point of a latch at balance
    operating point. With a decision circuit of unequal β (the planted fault) the operating point
    failed, the transient started from a wrong state, and the run stopped at 46 µs. Fix: the
    delay stimulus starts at its positive peak, so the comparator is decided at time zero.
+
+Mismatch samples at a 1 µs step
+   Two of the 30 fixed-seed samples of cmp_offset.sp (seeds 10 and 14) stopped with "Timestep too
+   small" at a 1 µs maximum step. Fix: 0.5 µs in that bench. Both seeds then ran (1.58 mV and
+   2.74 mV). The whole 30-sample run at 0.5 µs is left to CI.
+
+Planted fault that crashed
+   The first unequal-β fault put a second unit in parallel with one cross-coupled device. Its
+   hysteresis exceeded the 10 mV input, and the delay transient stopped with "Timestep too small"
+   at 0.91 ms, which is a crash and no catch. The fault kept puts the second unit in series
+   (half the β), and the delay bench then shows the missed decision. The delay measurement
+   reports a decision that the output misses until the next opposite input crossing as a delay of
+   at least that time (571 µs at 875 Hz), instead of failing the run.
 
 Duplicate tolerance option
    A reltol given both in the configuration and in each deck made the operating point fail its

@@ -96,18 +96,26 @@ def crossings(t, y, level, edge):
 
 
 def delays(t, cause, effect, cause_level, effect_level, edge, start=0.0, stop=math.inf):
-    """Delay from each crossing of cause between start and stop to the next like-directed crossing of effect."""
+    """Delay from each crossing of cause between start and stop to the next like-directed crossing of effect.
+
+    An output that has not followed by the next opposite crossing of the cause has missed that
+    decision, and its delay is at least the time to that crossing, which is returned as a lower bound.
+    """
+    opposite = "fall" if edge == "rise" else "rise"
     causes = crossings(t, cause, cause_level, edge)
+    turns = crossings(t, cause, cause_level, opposite)
     effects = crossings(t, effect, effect_level, edge)
     causes = causes[(causes >= start) & (causes <= stop)]
     if causes.size == 0:
         raise MeasurementError(f"no {edge} crossing of the input from {start:g} to {stop:g} s")
     result = []
     for moment in causes:
-        later = effects[effects >= moment]
-        if later.size == 0:
-            raise MeasurementError(f"input {edge} at {moment:g} s is never followed by the output")
-        result.append(later[0] - moment)
+        later_turns = turns[turns > moment]
+        if later_turns.size == 0:
+            raise MeasurementError(f"input {edge} at {moment:g} s has no later opposite crossing to bound it")
+        deadline = later_turns[0]
+        followed = effects[(effects >= moment) & (effects < deadline)]
+        result.append((followed[0] if followed.size else deadline) - moment)
     return np.array(result)
 
 

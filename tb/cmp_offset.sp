@@ -8,7 +8,7 @@ Vsc sc 0 1.5
 
 .control
 save v(in_a) v(vcm) v(xdut.q_a) v(vdd)
-tran 0.5u 2m 0 1u
+tran 0.5u 2m 0 0.5u
 wrdata cmp_offset.dat v(in_a) v(vcm) v(xdut.q_a) v(vdd)
 .endc
 .end

@@ -99,10 +99,18 @@ def test_inverted_output_is_not_a_short_delay():
     assert delay > 0.4 / FREQUENCY
 
 
-def test_output_that_never_follows_fails():
+def test_missed_decision_counts_as_at_least_half_a_period():
+    t, v = sine_record(0.01, points=20000)
+    q = lagged_comparator(t, v, rise_lag=2e-6, fall_lag=2e-6)
+    q[t > 2.0 / FREQUENCY] = 3.3
+    delay = measure.worst_delay(t, v, q, 0, 1.65, start=1e-4, stop=3.25 / FREQUENCY)
+    assert delay == pytest.approx(0.5 / FREQUENCY, rel=1e-3)
+
+
+def test_crossing_with_nothing_after_it_fails():
     t, v = sine_record(0.01)
     with pytest.raises(MeasurementError):
-        measure.worst_delay(t, v, np.zeros_like(t), 0, 1.65)
+        measure.worst_delay(t, v, np.zeros_like(t), 0, 1.65, start=3.4 / FREQUENCY)
 
 
 # trip points
