@@ -174,8 +174,9 @@ Operating point of a latch at balance
 
 Mismatch samples at a 1 µs step
    Two of the 30 fixed-seed samples of cmp_offset.sp (seeds 10 and 14) stopped with "Timestep too
-   small" at a 1 µs maximum step. Fix: 0.5 µs in that bench. Both seeds then ran (1.58 mV and
-   2.74 mV). The whole 30-sample run at 0.5 µs is left to CI.
+   small" at a 1 µs maximum step. Fix: 0.5 µs in that bench. All 30 samples then ran in CI
+   (sigma 1.03 mV). In some samples the operating point still converged only through ngspice's
+   transient fallback, which the sign-off run notes.
 
 Planted fault that crashed
    The first unequal-β fault put a second unit in parallel with one cross-coupled device. Its

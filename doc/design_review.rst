@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who worked
 concrete cases through it by hand. A second reading of the plan added the cases R1 and R2. Each
 finding below keeps its failing case, the fix that went into the design, and the run that covers
-it, with the result of that run. Results are from the schematic (no layout exists yet) and name
+it, with the result of that run. Results are from the schematic (no layout exists yet), from one run of .ci/run, and name
 their bench and corner. Runs that were not made are said so.
 
 .. list-table::
@@ -31,7 +31,7 @@ their bench and corner. Runs that were not made are said so.
      - blocks transfer
      - The rectifier subtracts the unselected output through a 1:1 flip mirror, so e appears
        only as (1 − k_flip)·e, and every output leg is cascoded.
-     - dc_offset.sp at tt: 0 mV pedestal 0.107 mV. transfer.sp at tt: free-fit intercept 0.089 mV. Other corners: run by CI, not recorded here.
+     - dc_offset.sp: 0 mV pedestal 0.107 mV at tt, 0.099 mV at slow_cold, 0.204 mV at fast_hot. transfer.sp: free-fit intercept 0.089, 0.055 and 0.240 mV.
    * - DR3
      - A single-stage IV amplifier gives vout − vcm = isum·(Rf − 1/gm), a 9 % gain term, and
        about 3 mV of systematic offset.
@@ -44,7 +44,7 @@ their bench and corner. Runs that were not made are said so.
      - risks comparator_offset_sigma
      - ±15 mV triangle, the offset as the mean of both trips, and a sample without both trips is
        a failed measurement.
-     - cmp_offset.sp at tt over 30 seeds: sigma 1.03 mV, every sample with both trips (two samples first stopped with "Timestep too small" at a 1 µs step and were run again at the 0.5 µs step now in the bench). tests/test_measure.py::test_record_with_one_trip_fails passes.
+     - cmp_offset.sp at tt over 30 seeds in the CI run: sigma 1.03 mV, every sample with both trips. tests/test_measure.py::test_record_with_one_trip_fails passes.
    * - DR5
      - A dump node made from a sinking replica cannot source the unselected output, collapses by
        about 1.2 V and recharges 50 to 150 fF at every swap (−2.8 % at 20 mV).
@@ -52,7 +52,7 @@ their bench and corner. Runs that were not made are said so.
      - No dump node. The unselected output goes to the flip input F, a common-gate source held
        within 50 mV of the summing input S by a replica at a 2 nA standing current, and each
        channel has its own summing mirror.
-     - asymmetry.sp at tt: largest S − F at a swap of channel a 36.5 mV, asymmetry 0.0030 %. transfer at fast_hot: run by CI, not recorded here.
+     - asymmetry.sp: largest S − F at a swap of channel a 36.5 mV at tt, 34.5 mV at slow_cold, 43.4 mV at fast_hot. transfer.sp at fast_hot: 0.98 %, worst at 10 mV.
    * - DR6
      - A tail mismatch δ appears at the input as δ·R/2, and the asymmetry from an input offset is
        π·Vos/(2A), so the transconductor alone gives about 2.2 % sigma of asymmetry at 150 mV.
@@ -66,7 +66,7 @@ their bench and corner. Runs that were not made are said so.
      - minor, risks transfer at fast_hot
      - Gain range and headroom stated, x ≤ 0.3 at fast_hot, and each corner fitted with its own
        gain.
-     - transfer.sp at tt: gain 1.036 V/V, 0.39 %. tones at slow_cold: G_dc 1.089 V/V. Transfer at fast_hot and slow_cold: run by CI, not recorded here.
+     - transfer.sp: gain 0.958 V/V and 0.98 % at fast_hot, 1.036 V/V and 0.39 % at tt, 1.089 V/V and 0.28 % at slow_cold.
    * - R1
      - Signed error figures held to a maximum only: an output 10 % low prints −10 and passes a
        2 % limit, and an offset of −1.3 mV passes a 1 mV limit.

@@ -24,36 +24,45 @@ SG13G2.
 ## Results
 
 Every figure below comes from the schematic (estimated wire loads, no layout yet), simulated with
-ngspice 45 and the kit's sg13_hv models. The run named beside each figure is
-`signoff sim signoff/energy.toml BENCH --corner tt` unless it says otherwise. CI runs every bench
-at tt, slow_cold (ss, 3.0 V, −40 °C) and fast_hot (ff, 3.6 V, 85 °C) with `signoff run`, and
-prints the same table for all three corners.
+ngspice 45 and the kit's sg13_hv models, in one `signoff run signoff/energy.toml` of `.ci/run` on a
+clean clone (the run that CI repeats on every landing). The corners are tt (3.3 V, 27 °C),
+slow_cold (ss, 3.0 V, −40 °C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs).
+The verdict of that run is SIGNOFF OPEN, with only model_agreement failing, and it is pending.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| function_typical, three-tone mean against the DC gain | ≤ 2 % | 0.0056 % (G_dc = 1.036 V/V) | tones, tt | met |
-| function, same at every corner | ≤ 2 % | 0.0056 % tt, 0.0004 % slow_cold | tones, tt; tones at slow_cold by `python3 -m energy.spice tb/tones.sp --corner slow_cold` | met where run |
-| power at 3.3 V, reference included | ≤ 15 µW | 8.85 µW | tones, tt | met |
-| transfer, 10 to 150 mV against the proportional fit | ≤ 3 % | 0.39 % (worst at 10 mV) | transfer, tt | met |
-| transfer_gain (reported) | none | 1.036 V/V, free-fit intercept 0.089 mV | transfer, tt | reported |
-| asymmetry at 150 mV | ≤ 1.5 % | 0.0030 % (largest S − F at a swap 36.5 mV) | asymmetry, tt | met on the schematic |
-| asymmetry_typical (stretch) | ≤ 0.3 % | 0.0030 % | asymmetry, tt | met on the schematic |
-| comparator_delay at 10 mV | ≤ 5 µs | 2.22 µs tt, 1.92 µs slow_cold, 2.44 µs fast_hot | delay, tt; the other corners by `python3 -m energy.spice tb/delay.sp --corner C` | met on the schematic |
-| comparator_offset_sigma, 30 seeds | ≤ 2 mV | 1.03 mV (mean 0.32 mV) | cmp_offset, tt, 30 samples; 28 with a 1 µs step and seeds 10 and 14 again with the 0.5 µs step now in the bench | met |
-| unit_offset at ±20 mV | ≤ 1 mV | 0.0003 mV, 0 mV pedestal 0.107 mV | dc_offset, tt | met |
-| output_stability | ≥ 45° | 66.7° at 34.8 kHz (idle), 72.7° at mid-scale | stability, tt | met |
-| buffer_startup, later of +20 and −20 mV | ≤ 100 µs | 4.1 µs (+20 mV), 4.0 µs (−20 mV) | startup, tt | met |
-| model_agreement | ≤ 1 % | no figure | model bench not built | pending |
-| model_dynamic_range (stretch) | ≥ 40 dB | no figure | model bench not built | pending |
+| Row (bench) | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, function (tones) | ≤ 2 % | 0.0056 % | 0.0004 % | 0.032 % | met |
+| power at 3.3 V, reference included (tones) | ≤ 15 µW | 8.85 µW | — | — | met (tt only) |
+| transfer, 10 to 150 mV against the proportional fit (transfer) | ≤ 3 % | 0.39 % | 0.28 % | 0.98 % | met |
+| transfer_gain, reported (transfer) | none | 1.036 V/V | 1.089 V/V | 0.958 V/V | reported |
+| free-fit intercept (transfer) | none | 0.089 mV | 0.055 mV | 0.240 mV | reported |
+| asymmetry at 150 mV (asymmetry) | ≤ 1.5 % | 0.0030 % | 0.012 % | 0.0020 % | met on the schematic |
+| asymmetry_typical, stretch (asymmetry) | ≤ 0.3 % | 0.0030 % | — | — | met on the schematic |
+| largest S − F at a swap (asymmetry) | none | 36.5 mV | 34.5 mV | 43.4 mV | reported |
+| comparator_delay at 10 mV (delay) | ≤ 5 µs | 2.22 µs | 1.92 µs | 2.44 µs | met on the schematic |
+| comparator_offset_sigma, 30 seeds (cmp_offset) | ≤ 2 mV | 1.03 mV (mean 0.32 mV) | — | — | met (tt only) |
+| unit_offset at ±20 mV (dc_offset) | ≤ 1 mV | 0.0003 mV | 0.0005 mV | 0.0002 mV | met |
+| 0 mV pedestal (dc_offset) | none | 0.107 mV | 0.099 mV | 0.204 mV | reported |
+| output_stability (stability) | ≥ 45° | 66.7° at 34.8 kHz | 74.8° at 36.3 kHz | 61.1° at 35.6 kHz | met |
+| buffer_startup, later of +20 and −20 mV (startup) | ≤ 100 µs | 4.1 µs | 6.5 µs | 2.5 µs | met |
+| model_agreement (model) | ≤ 1 % | no figure | | | pending: model bench not built |
+| model_dynamic_range, stretch (model) | ≥ 40 dB | no figure | | | pending: model bench not built |
 
-The supply current that the start-up bench prints after start-up is 48.5 µA, because channels b
-and c are held at exactly zero there, where each comparator draws about 24 µA (see the design
-notes and `signoff/pending`). With signals present, as in the tones bench, the unit draws
-2.7 µA.
+The planted fault `tests/faults/unequal_beta.patch` (one cross-coupled decision device with a
+second unit in series) makes comparator_delay fail, and the run's faults check passed.
+
+The supply current that the start-up bench prints after start-up (48.5 µA at tt) is high
+because channels b and c are held at exactly zero there, where each comparator settles at
+balance and draws about 24 µA (see the design notes and `signoff/pending`). With signals
+present, as in the tones bench, the unit draws 2.7 µA at tt. A note of the run also says that
+in some cmp_offset samples the operating point converged only through ngspice's transient
+fallback.
 
 ### CPU time
 
-User CPU seconds of one ngspice run, measured with several runs sharing the machine's 8 cores.
+User CPU seconds of one ngspice run, measured with `signoff sim` at tt and with the project's
+runner at slow_cold, while several runs shared the machine's 8 cores. The whole of `.ci/run` took
+23 minutes of wall time on 8 cores.
 
 | Bench | Simulated time | tt | slow_cold |
 |---|---|---|---|
