@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tones
 CORNER ?= tt
 
-.PHONY: setup tables sim bench test ci clean
+.PHONY: setup tables sim bench test ci clean mismatch-asymmetry mismatch-transfer mismatch-offset
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -38,6 +38,27 @@ ci: tables
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# mismatch runs too long for CI, each leaving its table in doc/results
+MISMATCH = signoff/long/mismatch.toml
+
+mismatch-asymmetry: setup
+	$(SIGNOFF) sim $(MISMATCH) asymmetry --corner tt --samples 30
+	$(PYTHON) -m energy.records build/signoff/mismatch.sim.asymmetry asymmetry doc/results/mismatch_asymmetry.rst \
+		--title "Asymmetry over 30 mismatch samples" \
+		--figures asymmetry_pct,asymmetry_3_periods_pct,asymmetry_worst_period_pct,sf_step_mv
+
+mismatch-transfer: setup
+	$(SIGNOFF) sim $(MISMATCH) transfer --corner tt --samples 10
+	$(PYTHON) -m energy.records build/signoff/mismatch.sim.transfer transfer doc/results/mismatch_transfer.rst \
+		--title "Transfer over 10 mismatch samples" \
+		--figures error_pct,error_10mv_pct,gain,intercept_mv
+
+mismatch-offset: setup
+	$(SIGNOFF) sim $(MISMATCH) dc_offset --corner tt --samples 30
+	$(PYTHON) -m energy.records build/signoff/mismatch.sim.dc_offset dc_offset doc/results/mismatch_offset.rst \
+		--title "Unit offset and 0 mV pedestal over 30 mismatch samples" \
+		--figures offset_mv,signed_offset_mv,pedestal_mv
 
 clean:
 	rm -rf build

@@ -81,6 +81,17 @@ def proportional_fit(x, y):
     return gain, float(errors.max()), float(intercept)
 
 
+def gain_spread(gains):
+    """Mean gain and the largest departure of one gain from it, in percent."""
+    gains = np.asarray(gains, dtype=float)
+    if gains.ndim != 1 or gains.size < 2 or not np.all(np.isfinite(gains)):
+        raise MeasurementError("a spread needs two or more finite gains")
+    mean = float(gains.mean())
+    if mean <= 0:
+        raise MeasurementError("the mean gain is not positive")
+    return mean, float(np.abs(gains - mean).max() / mean * 100)
+
+
 def crossings(t, y, level, edge):
     """Times where y crosses level, rising (edge='rise') or falling (edge='fall'), linearly interpolated."""
     t, y = _check(t, y)

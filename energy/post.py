@@ -10,8 +10,12 @@ import numpy as np
 from energy import measure
 
 CARRIER = 875.0
+CHOP = 8192.0
 TONES = ((0.15, 375.0), (0.10, 625.0), (0.05, 875.0))
-TONES_START = 0.55e-3
+TONES_START = 1.55e-3
+STEP = 0.1
+STEP_LENGTH = 0.2e-3
+QUIET = (1.3e-3, 1.3e-3 + 2 / CHOP)
 TRANSFER_AMPLITUDES = (0.01, 0.02, 0.05, 0.10, 0.15)
 CHANNELS = 3
 
@@ -23,26 +27,48 @@ def run_folder():
     return Path(folder)
 
 
+def chop_window(start, periods=1):
+    """A window of whole chop periods, so the chopped standing error averages out."""
+    return start, start + periods / CHOP
+
+
 def tones(folder):
     record = measure.read_wrdata(folder / "tones.dat", ["vout", "vcm", "vdd", "idd"])
     t, out = record["time"], record["vout"] - record["vcm"]
+    quiet = measure.window_mean(t, out, *QUIET)
 
-    # DC gain from the +100 mV and -100 mV steps, every input
-    positive = measure.window_mean(t, out, 0.14e-3, 0.24e-3)
-    negative = measure.window_mean(t, out, 0.39e-3, 0.49e-3)
-    gain_dc = (positive + negative) / 2 / (CHANNELS * 0.1)
+    # each channel's gain from its own +100 mV and -100 mV steps, above the quiet output
+    gains = []
+    for channel in range(CHANNELS):
+        first = 2 * channel * STEP_LENGTH
+        positive = measure.window_mean(t, out, *chop_window(first + 70e-6))
+        negative = measure.window_mean(t, out, *chop_window(first + STEP_LENGTH + 70e-6))
+        gains.append(((positive + negative) / 2 - quiet) / STEP)
+    gain, channel_error = measure.gain_spread(gains)
 
     start, stop = TONES_START, TONES_START + 16e-3
     mean = measure.window_mean(t, out, start, stop)
-    expected = gain_dc * sum(2 * amplitude / math.pi for amplitude, _ in TONES)
-    power = measure.mean_power(t, record["vdd"], -record["idd"], start, stop)
-    return {
-        "error_pct": abs(mean - expected) / expected * 100,
-        "signed_error_pct": (mean - expected) / expected * 100,
-        "gain_dc": gain_dc,
-        "mean_mv": mean * 1e3,
-        "power_uw": power * 1e6,
+    expected = quiet + gain * sum(2 * amplitude / math.pi for amplitude, _ in TONES)
+    tone_error = (mean - expected) / (expected - quiet) * 100
+    tone_power = measure.mean_power(t, record["vdd"], -record["idd"], start, stop)
+    quiet_power = measure.mean_power(t, record["vdd"], -record["idd"], *QUIET)
+    figures = {
+        "error_pct": max(abs(tone_error), channel_error),
+        "tone_error_pct": abs(tone_error),
+        "signed_tone_error_pct": tone_error,
+        "channel_gain_error_pct": channel_error,
+        "gain_dc": gain,
     }
+    for name, value in zip("abc", gains):
+        figures[f"gain_{name}"] = value
+    figures.update({
+        "mean_mv": mean * 1e3,
+        "quiet_mv": quiet * 1e3,
+        "power_uw": max(tone_power, quiet_power) * 1e6,
+        "tone_power_uw": tone_power * 1e6,
+        "quiet_power_uw": quiet_power * 1e6,
+    })
+    return figures
 
 
 def transfer(folder):
@@ -62,17 +88,23 @@ def transfer(folder):
 def asymmetry(folder):
     record = measure.read_wrdata(folder / "asymmetry.dat", ["vout", "vcm", "s", "f", "q", "vdd"])
     t, out = record["time"], record["vout"] - record["vcm"]
-    positive, negative = measure.half_cycle_means(t, out, 1 / CARRIER, CARRIER, 4)
+    period = 1 / CARRIER
+    positive, negative = measure.half_cycle_means(t, out, period, CARRIER, 4)
+    three = measure.half_cycle_means(t, out, period, CARRIER, 3)
+    single = [measure.asymmetry_pct(*measure.half_cycle_means(t, out, (k + 1) * period, CARRIER, 1))
+              for k in range(4)]
 
-    # S and F at each swap of channel a
+    # S and F at each comparator swap of channel a
     level = float(np.median(record["vdd"])) / 2
     swaps = np.concatenate([measure.crossings(t, record["q"], level, edge) for edge in ("rise", "fall")])
-    swaps = swaps[swaps > 1 / CARRIER]
+    swaps = swaps[swaps > period]
     if swaps.size == 0:
         raise measure.MeasurementError("channel a never swapped")
     step = np.abs(np.interp(swaps, t, record["s"]) - np.interp(swaps, t, record["f"]))
     return {
         "asymmetry_pct": measure.asymmetry_pct(positive, negative),
+        "asymmetry_3_periods_pct": measure.asymmetry_pct(*three),
+        "asymmetry_worst_period_pct": max(single),
         "mean_positive_mv": positive * 1e3,
         "mean_negative_mv": negative * 1e3,
         "sf_step_mv": float(step.max()) * 1e3,
@@ -92,16 +124,16 @@ def cmp_offset(folder):
     record = measure.read_wrdata(folder / "cmp_offset.dat", ["in", "vcm", "q", "vdd"])
     level = float(np.median(record["vdd"])) / 2
     offset, up, down = measure.trip_offset(record["time"], record["in"] - record["vcm"], record["q"],
-                                           level, 1e-3)
+                                           level, 0.5e-3)
     return {"offset_mv": offset * 1e3, "trip_rising_mv": up * 1e3, "trip_falling_mv": down * 1e3}
 
 
 def dc_offset(folder):
     record = measure.read_wrdata(folder / "dc_offset.dat", ["vout", "vcm"])
     t, out = record["time"], record["vout"] - record["vcm"]
-    positive = measure.window_mean(t, out, 0.23e-3, 0.33e-3)
-    negative = measure.window_mean(t, out, 0.56e-3, 0.66e-3)
-    zero = measure.window_mean(t, out, 0.9e-3, 1.0e-3)
+    positive = measure.window_mean(t, out, *chop_window(0.33e-3 - 1 / CHOP))
+    negative = measure.window_mean(t, out, *chop_window(0.66e-3 - 1 / CHOP))
+    zero = measure.window_mean(t, out, *chop_window(1.0e-3 - 1 / CHOP))
 
     # with an input offset Vos, the steps give 3G(20 mV + Vos), 3G(20 mV - Vos) and 3G|Vos| above the pedestal
     difference = (positive - negative) / 2
@@ -113,6 +145,7 @@ def dc_offset(folder):
         "offset_mv": abs(offset) * 1e3,
         "signed_offset_mv": offset * 1e3,
         "pedestal_mv": zero * 1e3,
+        "pedestal_magnitude_mv": abs(zero) * 1e3,
         "gain": gain,
     }
 

@@ -1,6 +1,6 @@
 * unit under test with its bench surroundings
 .include circuits/energy_unit.spice
-Xdut vdd 0 in_a in_b in_c vcm iref vout energy_unit
+Xdut vdd 0 in_a in_b in_c vcm iref clk clkb vout energy_unit
 
 * 100 nA reference with its 100 MOhm || 0.5 pF source impedance
 Iref vdd iref 100n
@@ -19,4 +19,12 @@ Rc sc in_c 50k
 * detector load
 Xload vout 0 cap_cmim w=25.8u l=25.8u
 
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-15 trtol=10 rshunt=1e13
+
+* chop clock, 8.192 kHz complementary phases from the chip's clock generator: drivers that
+* follow vdd, 20 ns edges, 2 kOhm each
+Vtick tick 0 pulse(0 1 0 20n 20n 61.0152u 122.0703u)
+Bclk clk_src 0 v = v(vdd)*v(tick)
+Bclkb clkb_src 0 v = v(vdd)*(1 - v(tick))
+Rclk clk_src clk 2k
+Rclkb clkb_src clkb 2k

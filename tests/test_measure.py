@@ -184,3 +184,19 @@ def test_wrdata_columns_are_paired_with_names(tmp_path):
     good.write_text(" 0 1 0 5\n 1e-6 2 1e-6 6\n")
     record = measure.read_wrdata(good, ["a", "b"])
     assert list(record["a"]) == [1, 2] and list(record["b"]) == [5, 6]
+
+
+@pytest.mark.parametrize("gains", [(1.0, 1.1, 1.0), (1.0, 1.0, 1.1), (1.1, 1.0, 1.0)])
+def test_gain_spread_finds_the_odd_channel_in_any_place(gains):
+    mean, spread = measure.gain_spread(gains)
+    assert mean == pytest.approx(3.1 / 3)
+    assert spread == pytest.approx((1.1 - 3.1 / 3) / (3.1 / 3) * 100)
+
+
+def test_gain_spread_of_a_dead_or_garbled_set_fails():
+    with pytest.raises(MeasurementError):
+        measure.gain_spread([0.0, 0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        measure.gain_spread([1.0, float("nan"), 1.0])
+    with pytest.raises(MeasurementError):
+        measure.gain_spread([1.0])
