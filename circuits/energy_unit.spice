@@ -21,8 +21,8 @@ Xsum vdd vss s_a s_b s_c isum ib_sum sum_mirror
 Xota vdd vss vcm isum vout ib_iv iv_ota
 Xrf vss vout isum iv_feedback
 
-* vcm decoupling, 20 um square MIM against the 50 kOhm source
-Xcvcm vcm vss cap_cmim w=20u l=20u
+* vcm decoupling, 40 um square MIM against the 50 kOhm source and the chopper's charge
+Xcvcm vcm vss cap_cmim w=40u l=40u
 
 * estimated wire loads, bias and summing nets run across the unit
 Xw_isum isum vss cparasitic c=15f

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the unit was built, with its cause and the fix that was kept.
-Figures name the run that showed them. All runs are on the schematic (no layout exists yet).
+Figures name the run that showed them. Runs are on the schematic unless an entry says that it
+used the extracted channel.
 
 Transconductor
 --------------
@@ -30,6 +31,50 @@ Pair in triode at slow_cold
 NMOS mirror near triode
    The output mirror drains sat at 66 to 90 mV. Fix: W = 8 µm cascodes on a four-deep bias diode,
    which keeps 0.09 to 0.11 V across the sweep at every corner.
+
+Output mirror error under mismatch
+   With two 1/5 µm units at 75 nA (moderate inversion) each NMOS output mirror matched to about
+   5 %, so the two outputs differed by about 5 nA and the asymmetry spread to 10 % per channel.
+   The input-referred error of the transconductor was about 11 mV sigma over 8 seeds of
+   gm_dc.sp at tt. Fix: each mirror device is two strings of two 1/10 µm units (strong
+   inversion, about 1.4 % at 75 nA), which took it to about 4.5 mV sigma, and the transconductor
+   is chopped (see Chopper). The tails (δR/2) and the pair's own offset make up most of the rest.
+
+Mirror drains below Vdsat
+   The longer mirrors need about 0.2 V of drain voltage, but the four-deep cascode bias left their
+   drains at 0.15 V and the output resistance fell from 9 to 2.8 GΩ (gm_dc.sp). Fix: an
+   eight-deep cascode bias diode, 0.19 to 0.22 V on the drains and 19 to 23 GΩ at all three
+   corners.
+
+Chopper
+-------
+
+Simulation cost of the chop edges
+   Every chop edge costs the simulator about 100 to 200 time points, whatever its rise time,
+   because each switching transistor's charge must be followed to the charge tolerance. With a
+   32.768 kHz clock buffered inside each channel and an XOR of q with the clock steering the
+   rectifier, a 0.3 ms run took 87 CPU s against 7.7 s without the clock (4 s an edge), which
+   would have made the tones bench several CPU hours. Slower edges (200 ns and 500 ns) and a
+   smooth clock without breakpoints changed nothing. Fix, in steps: the chopper takes
+   complementary phases clk and clkb from the chip's clock generator, so that no inverter switches
+   inside the unit; the demodulation is done by four output switches on the transconductor
+   instead of an XOR in the rectifier's drive; the clock is 8.192 kHz; and the charge tolerance is
+   1e-16 C with trtol = 10. The asymmetry bench then takes about 47 CPU s per simulated ms at tt
+   under mismatch.
+
+Timestep too small at comparator decisions
+   A charge tolerance of 1e-15 C, or reltol = 1e-3, stopped the whole unit at comparator decisions:
+   at the +20 to −20 mV step of dc_offset.sp where all three comparators flip together, and at the
+   zero crossings of two of four mismatch seeds of asymmetry.sp. trtol = 30 stopped it at a clock
+   edge. Decoupling iref and the comparator's bias gate with MIM capacitors did not help. Fix:
+   chgtol = 1e-16 with trtol = 10, which ran both cases.
+
+Kick on the comparator inputs
+   The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
+   by about +2 mV at every edge (asymmetry.sp with channel a driven), so a comparator at an exactly
+   balanced input switched at every edge. Fix: the switches reach in and vcm through one rhigh
+   segment each, which cut the kick on in_b to ±0.8 mV, and the vcm decoupling MIM is 40 µm square
+   instead of 20 µm.
 
 Rectifier and summing mirror
 ----------------------------
@@ -128,9 +173,17 @@ Gain too high
    segments, 1.036 V/V at tt (tones.sp), with 66.7° of margin left (stability.sp).
 
 Offset against margin
-   A two-deep load mirror halves the random offset of the first stage but moved the mirror pole
-   towards 30 kHz and the margin to 45 to 51°. The single-unit mirror is kept, with about
-   1.3 mV of random output offset (two mismatch seeds of iv_dc.sp).
+   A two-deep load mirror, tried before the compensation reached its present values, moved the
+   mirror pole towards 30 kHz and the margin to 45 to 51°, so the single-unit mirror was kept
+   at first (see the next entry for the present design).
+
+Output offset under mismatch
+   The OTA's offset was 1.48 mV sigma over 16 seeds of iv_dc.sp at tt, about 7.5 % of the 19.8 mV
+   output at 10 mV on three inputs. The single-unit PMOS load (1/10 µm at 10 nA, moderate
+   inversion) carried more than half of it. Fix kept: a two-deep load, 1.24 mV sigma over the
+   same 16 seeds, for 3° of phase margin (57.9° at fast_hot, stability.sp). The NMOS pair now
+   carries most of what remains, and a larger pair loads the inverting node, so the rest is
+   recorded as open.
 
 Bias bank
 ---------

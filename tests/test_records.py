@@ -1,0 +1,52 @@
+"""Result tables from synthetic run folders."""
+
+import pytest
+
+from energy import records
+
+
+def sample_folder(tmp_path, values):
+    for sample, value in enumerate(values, start=1):
+        run = tmp_path / "spec" / "asymmetry" / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"asymmetry_pct = {value}\nsf_step_mv = 12.5\n")
+    return tmp_path
+
+
+def test_samples_are_read_in_sample_order(tmp_path):
+    folder = sample_folder(tmp_path, [0.1] * 9 + [0.9, 0.4])
+    rows = records.sample_figures(folder, "asymmetry", ["asymmetry_pct"])
+    assert [sample for sample, _ in rows] == list(range(1, 12))
+    assert rows[9][1] == [0.9]
+
+
+@pytest.mark.parametrize("values", [[0.2, 0.6], [0.6, 0.2]])
+def test_summary_of_two_samples_in_both_orders(values):
+    mean, sigma, least, greatest = records.summary(values)
+    assert (mean, least, greatest) == pytest.approx((0.4, 0.2, 0.6))
+    assert sigma == pytest.approx(0.2828, rel=1e-3)
+
+
+def test_missing_figure_or_folder_fails(tmp_path):
+    folder = sample_folder(tmp_path, [0.1, 0.2])
+    with pytest.raises(records.RecordError):
+        records.sample_figures(folder, "asymmetry", ["asymmetry_3_periods_pct"])
+    with pytest.raises(records.RecordError):
+        records.sample_figures(tmp_path / "nothing", "asymmetry", ["asymmetry_pct"])
+
+
+def test_corner_table_keeps_corners_apart(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "transfer,tt,0.4,%,schematic\ntransfer,fast_hot,0.9,%,schematic\n"
+                    "transfer,slow_cold,0.3,%,schematic\n")
+    text = records.corner_table(records.read_values(path), ["tt", "slow_cold", "fast_hot"], "T", "x")
+    cells = [line.strip() for line in text.splitlines() if line.strip().startswith(("* -", "-"))]
+    assert cells[cells.index("* - transfer") + 1:][:3] == ["- 0.4", "- 0.3", "- 0.9"]
+
+
+def test_garbled_values_table_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ntransfer,tt,lots,%,schematic\n")
+    with pytest.raises(records.RecordError):
+        records.read_values(path)
