@@ -45,11 +45,13 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, corner_name, folder=None, mismatch=False, seed=1, params=None, timeout=1800):
-    """Simulate deck at a corner and return its printed figures; raise on any failure."""
-    corner = corners()[corner_name]
+def run(deck, corner, folder=None, mismatch=False, seed=1, params=None, timeout=1800):
+    """Simulate deck at a corner, named or given as a dict, and return its printed figures;
+    raise on any failure."""
+    if isinstance(corner, str):
+        corner = corners()[corner]
     deck = Path(deck).resolve()
-    folder = Path(folder or ROOT / "build" / "run" / deck.stem / corner_name)
+    folder = Path(folder or ROOT / "build" / "run" / deck.stem / corner["name"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
 
@@ -63,7 +65,7 @@ def run(deck, corner_name, folder=None, mismatch=False, seed=1, params=None, tim
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|doAnalyses", result.stdout
                                            + result.stderr, re.M):
-        raise RuntimeError(f"ngspice failed on {deck.name} at {corner_name}, see {folder}/run.log")
+        raise RuntimeError(f"ngspice failed on {deck.name} at {corner['name']}, see {folder}/run.log")
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
