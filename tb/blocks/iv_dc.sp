@@ -21,7 +21,9 @@ Isum isum 0 0
 .options method=gear reltol=1e-4
 
 .control
-dc Isum 0 150n 1n
+* The sweep runs to 200 nA so that vout reaches 480 mV with the lowest Rf, about 3 MOhm with
+* bcs resistors at 85 C.
+dc Isum 0 200n 1n
 let vo = v(vout) - v(vcm)
 let x = vector(length(vo))*1n
 let err = v(isum) - v(vcm)
