@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tones
 CORNER ?= tt
 
-.PHONY: setup tables sim bench test ci clean mismatch-asymmetry mismatch-transfer mismatch-offset
+.PHONY: setup tables sim bench test ci clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -38,6 +38,10 @@ ci: tables
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# each block's shortest bench at the corner crossings, outside CI, leaving its table in doc/results
+crossings: setup
+	$(PYTHON) -m energy.crossings
 
 # mismatch runs too long for CI, each leaving its table in doc/results
 MISMATCH = signoff/long/mismatch.toml

@@ -51,6 +51,14 @@ The verdict of that run is SIGNOFF OPEN, with only model_agreement failing, and 
 The planted fault `tests/faults/unequal_beta.patch` (one cross-coupled decision device with a
 second unit in series) makes comparator_delay fail, and the run's faults check passed.
 
+Outside CI, each block's shortest bench was also run at the crossings that the ranges allow:
+ss at 3.0 V and −40 °C with typical passives, ff at 3.0 V and 85 °C with bcs passives, and
+passives against transistors (ss, 3.0 V, −40 °C with bcs, and ff, 3.6 V, 85 °C with wcs). Every
+block works at each of them. The closest figures are the transconductor's compression at
+150 mV (0.65 % at ff, 3.0 V, 85 °C against 0.20 % at tt), the loop's phase margin (61.2° there)
+and the comparator's delay (2.92 µs at ff, 3.6 V, 85 °C with wcs). The figures are in *Block
+benches at the corner crossings*.
+
 The supply current that the start-up bench prints after start-up (48.5 µA at tt) is high
 because channels b and c are held at exactly zero there, where each comparator settles at
 balance and draws about 24 µA (see the design notes and `signoff/pending`). With signals
@@ -96,9 +104,10 @@ Two commands do all the set-up on a fresh machine with ngspice, the IHP SG13G2 k
 | `make test` | installs the Python packages and runs the tests of the measurement code |
 
 Other targets are `make tables` (the gm/ID and inverter delay tables in `build/tables/`, from
-which the sizes were taken), `make bench BENCH=delay CORNER=slow_cold` (one bench at one corner)
-and `make ci` (tables, then `signoff run` on every configuration in `signoff/`). CI runs
-`.ci/run`, which calls `make test` and `make ci`.
+which the sizes were taken), `make bench BENCH=delay CORNER=slow_cold` (one bench at one corner),
+`make crossings` (each block's shortest bench at the corner crossings, outside CI, with its table in
+`doc/results/crossings.rst`) and `make ci` (tables, then `signoff run` on every configuration in
+`signoff/`). CI runs `.ci/run`, which calls `make test` and `make ci`.
 
 ## Layout of the repository
 
