@@ -19,6 +19,11 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite values")
+    # steps shorter than the printed digits repeat a time; keep the first point of each
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    data = data[np.concatenate(([True], steps > 0))]
     record = {"time": data[:, 0]}
     for index, name in enumerate(names):
         record[name] = data[:, 2 * index + 1]

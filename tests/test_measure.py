@@ -200,3 +200,14 @@ def test_gain_spread_of_a_dead_or_garbled_set_fails():
         measure.gain_spread([1.0, float("nan"), 1.0])
     with pytest.raises(MeasurementError):
         measure.gain_spread([1.0])
+
+
+def test_repeated_print_times_are_dropped_and_backward_time_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1 0 5\n1e-6 2 1e-6 6\n1e-6 3 1e-6 7\n2e-6 4 2e-6 8\n")
+    record = measure.read_wrdata(path, ["a", "b"])
+    assert list(record["time"]) == [0, 1e-6, 2e-6]
+    assert list(record["a"]) == [1, 2, 4]
+    path.write_text("0 1 0 5\n2e-6 2 2e-6 6\n1e-6 3 1e-6 7\n")
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path, ["a", "b"])
