@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tones
 CORNER ?= tt
 
-.PHONY: setup tables sim bench test ci clean
+.PHONY: setup tables sim bench test ci layout layout-png clean
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -38,6 +38,15 @@ ci: tables
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# channel layout, drawn with the kit's PCells
+KLAYOUT_KIT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_KIT) klayout -zz -r layout/channel.py
+
+layout-png: layout
+	$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build
