@@ -1,10 +1,12 @@
-* one rectifier channel: transconductor, comparator and pass-switch rectifier
+* one rectifier channel: chopped transconductor, comparator and pass-switch rectifier
+.include chopper.spice
 .include gm.spice
 .include comparator.spice
 .include rectifier.spice
 
-.subckt channel vdd vss in vcm ib_gm ib_cmp ib_rec iout q
-Xgm vdd vss in vcm ib_gm outa outb gm
+.subckt channel vdd vss in vcm clk ib_gm ib_cmp ib_rec iout q
+Xchop vdd vss clk in vcm gp gn c cb chopper
+Xgm vdd vss gp gn ib_gm outa outb gm
 Xcmp vdd vss in vcm ib_cmp q comparator
-Xrec vdd vss outa outb q ib_rec iout rectifier
+Xrec vdd vss outa outb q c cb ib_rec iout rectifier
 .ends channel

@@ -38,10 +38,14 @@ XMtail2_15 s2 ib vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4
 
 * cascode gate bias
 XMbcas1 vcas ib vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one tail unit, 10 nA
-XMvcas1a vcas vcas Mvcas_0_1 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long diode, about 0.2 V above the mirror Vgs
+XMvcas1a vcas vcas Mvcas_0_1 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long diode, 8 deep, lifts the mirror drains above Vdsat
 XMvcas1b Mvcas_0_1 vcas Mvcas_0_2 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMvcas1c Mvcas_0_2 vcas Mvcas_0_3 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMvcas1d Mvcas_0_3 vcas vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvcas1d Mvcas_0_3 vcas Mvcas_0_4 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvcas1e Mvcas_0_4 vcas Mvcas_0_5 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvcas1f Mvcas_0_5 vcas Mvcas_0_6 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvcas1g Mvcas_0_6 vcas Mvcas_0_7 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvcas1h Mvcas_0_7 vcas vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * input pair, each side split into an output half and a mirror half
 XM1a_1 p1a inp s1 s1 sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 75 nA half, weak inversion
@@ -74,14 +78,22 @@ XMc2a outb vcas p2a p2a sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.6
 XMc2b d2 vcas p2b p2b sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * NMOS low-voltage cascode mirrors, cross-coupled to the outputs
-XMn1_1 x1 d1 vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 75 nA, moderate inversion
-XMn1_2 x1 d1 vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn1o_1 y1 d1 vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of Mn1
-XMn1o_2 y1 d1 vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn2_1 x2 d2 vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 75 nA, moderate inversion
-XMn2_2 x2 d2 vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn2o_1 y2 d2 vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of Mn2
-XMn2o_2 y2 d2 vss vss sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1_1a x1 d1 n1_1m vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 strings of 2 x 1/10 um, strong inversion, 1.4 % at 75 nA
+XMn1_1b n1_1m d1 vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1_2a x1 d1 n1_2m vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1_2b n1_2m d1 vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1o_1a y1 d1 n1o_1m vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1o_1b n1o_1m d1 vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1o_2a y1 d1 n1o_2m vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn1o_2b n1o_2m d1 vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2_1a x2 d2 n2_1m vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 strings of 2 x 1/10 um, strong inversion, 1.4 % at 75 nA
+XMn2_1b n2_1m d2 vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2_2a x2 d2 n2_2m vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2_2b n2_2m d2 vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2o_1a y2 d2 n2o_1m vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2o_1b n2o_1m d2 vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2o_2a y2 d2 n2o_2m vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMn2o_2b n2o_2m d2 vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMk1 d1 vcas x1 vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide cascode, low Vgs
 XMk1o outb vcas y1 vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMk2 d2 vcas x2 vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u

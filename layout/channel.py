@@ -14,6 +14,7 @@ METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
+PSD = (14, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
@@ -25,8 +26,11 @@ TRUNK_WIDTH = 0.3
 DEVICE_GAP = 1.2
 WELL_GAP = 2.0
 ROW_GAP = 1.6
+BLOCK_GAP = 8.0
+RING_MARGIN = 3.0
 TAP_REACH = 24.0
 CONTACT_RISE = 0.5
+RESISTOR_PITCH = 1.6
 
 
 def um(value):
@@ -41,6 +45,7 @@ class Sheet:
         self.cell = layout.create_cell(name)
         self.variants = {}
         self.rows = []
+        self.rings = []
 
     def box(self, layer, x1, y1, x2, y2):
         shape = pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
@@ -55,19 +60,24 @@ class Sheet:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
         return self.variants[key]
 
-    def boxes(self, cell, layer):
+    def boxes(self, cell, layer, rotation=0):
         index = self.layout.layer(*layer)
-        found = [shape.bbox() for shape in cell.each_shape(index)]
+        turn = pya.Trans(rotation, False, 0, 0)
+        found = [(turn * shape.bbox()) for shape in cell.each_shape(index)]
         return sorted(([b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000] for b in found),
                       key=lambda b: (b[0], b[1]))
 
-    def row(self, tracks, gap=ROW_GAP):
-        row = Row(self, tracks, gap)
+    def place(self, cell, x, y, rotation=0):
+        self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, um(x), um(y))))
+
+    def row(self, net, tracks, gap=ROW_GAP):
+        row = Row(self, net, [net(name) for name in tracks.split()], gap)
         self.rows.append(row)
         return row
 
-    def place(self, cell, x, y):
-        self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+    def ring(self, first, last, net):
+        """Substrate ring around rows first to last (indices into the rows drawn so far)."""
+        self.rings.append((first, last, net))
 
     def via1(self, x, y):
         self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -77,11 +87,24 @@ class Sheet:
         self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     def finish(self, trunks, ports):
-        """Stack the rows, draw stubs, tracks and trunks, and label the ports."""
+        """Stack the rows, draw stubs, tracks, trunks and rings, and label the ports."""
         y = 0.0
         for row in self.rows:
             y = row.draw(y + row.gap)
-        right = max(row.x for row in self.rows) + 1.0
+        width = max(row.x for row in self.rows)
+        right = width + RING_MARGIN + 2.0
+
+        ring_x = {}
+        for first, last, net in self.rings:
+            low = self.rows[first].base - RING_MARGIN
+            high = self.rows[last].end + 0.6
+            self.substrate_ring(-RING_MARGIN, low, width + RING_MARGIN, high)
+            for row in self.rows[first:last + 1]:
+                ring_x[id(row)] = -RING_MARGIN + 0.39
+                if net in row.track_y:
+                    row.pins.append({"x": -RING_MARGIN + 0.39, "net": net})
+                    self.via1(-RING_MARGIN + 0.39, row.track_y[net])
+
         trunk_x = {net: right + TRUNK_PITCH * (index + 0.5) for index, net in enumerate(trunks)}
         reach = {}
         for row in self.rows:
@@ -91,30 +114,55 @@ class Sheet:
                     xs.append(trunk_x[net])
                     self.via2(trunk_x[net], track_y)
                     reach.setdefault(net, []).append(track_y)
-                if len(xs) < 2 and net not in trunk_x:
+                if len(xs) < 2:
                     raise ValueError(f"net {net} has one pin in its channel and no trunk")
                 self.box(METAL2, min(xs) - 0.2, track_y - TRACK_WIDTH / 2, max(xs) + 0.2, track_y + TRACK_WIDTH / 2)
         for net, x in trunk_x.items():
+            if net not in reach:
+                raise ValueError(f"trunk {net} reaches no track")
             low, high = min(reach[net]) - 0.2, max(reach[net]) + 0.2
             if net in ports:
-                high += 1.0
+                high = y + 1.0
                 self.box(METAL3_PIN, x - TRUNK_WIDTH / 2, high - 0.6, x + TRUNK_WIDTH / 2, high)
                 self.label(METAL3_PIN, x, high - 0.3, ports[net])
             self.box(METAL3, x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
-        seen = {}
+
+        channels = {}
         for row in self.rows:
             for net in row.track_y:
-                seen.setdefault(net, []).append(row)
-        for net, rows in seen.items():
-            if len(rows) > 1 and net not in trunk_x:
-                raise ValueError(f"net {net} spans {len(rows)} channels and has no trunk")
-        return y
+                channels[net] = channels.get(net, 0) + 1
+        for net, count in channels.items():
+            if count > 1 and net not in trunk_x:
+                raise ValueError(f"net {net} spans {count} channels and has no trunk")
+        for port in ports:
+            if port not in trunk_x:
+                raise ValueError(f"port {port} has no trunk")
+
+    def substrate_ring(self, x1, y1, x2, y2):
+        width = 0.78
+        for left, bottom, right, top in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                                         (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+            self.box(ACTIV, left, bottom, right, top)
+            self.box(PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+            self.box(METAL1, left, bottom, right, top)
+            horizontal = right - left > top - bottom
+            length = (right - left) if horizontal else (top - bottom)
+            start = 0.3 if horizontal else width + 0.3
+            count = int((length - 2 * start) / 0.36)
+            for index in range(count):
+                offset = start + index * 0.36
+                for across in (0.14, 0.48):
+                    if horizontal:
+                        self.box(CONT, left + offset, bottom + across, left + offset + 0.16, bottom + across + 0.16)
+                    else:
+                        self.box(CONT, left + across, bottom + offset, left + across + 0.16, bottom + offset + 0.16)
 
 
 class Row:
-    def __init__(self, sheet, tracks, gap):
+    def __init__(self, sheet, net, tracks, gap):
         self.sheet = sheet
-        self.tracks = list(tracks)
+        self.net = net
+        self.tracks = tracks
         self.gap = gap
         self.items = []
         self.pins = []
@@ -122,14 +170,19 @@ class Row:
         self.x = 0.0
         self.bulk = None
         self.last_tap = None
+        self.base = 0.0
+        self.end = 0.0
 
     def well_break(self, bulk):
         if self.bulk is not None and bulk != self.bulk:
             self.x += WELL_GAP
         self.bulk = bulk
 
-    def mos(self, kind, w, l, drain, gate, source, bulk):
+    def mos(self, kind, w, l, drain, gate, source, bulk, joined=False):
         """One single-finger sg13_hv device, source on the left."""
+        drain, gate, source, bulk = map(self.net, (drain, gate, source, bulk))
+        if kind == "p" and self.bulk is not None and bulk != self.bulk:
+            self.close()
         if kind == "p":
             self.well_break(bulk)
         if self.last_tap is None or self.x - self.last_tap > TAP_REACH or kind == "p" and self.items[-1]["bulk"] != bulk:
@@ -137,9 +190,24 @@ class Row:
             self.tap("n" if kind == "p" else "p", bulk)
         cell = self.sheet.pcell("nmosHV" if kind == "n" else "pmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": "1"})
         active = self.sheet.boxes(cell, ACTIV)[-1]
-        self.items.append({"kind": kind, "cell": cell, "x": self.x, "w": w, "l": l, "bulk": bulk,
-                           "nets": (source, gate, drain)})
+        self.items.append({"kind": kind, "cell": cell, "x": self.x, "w": w, "width": active[2], "bulk": bulk,
+                           "nets": (source, gate, drain), "joined": joined})
         self.x += active[2] + DEVICE_GAP
+
+    def close(self):
+        """Tie the end of a well or a row."""
+        last = self.items[-1]
+        if last["kind"] in ("n", "p"):
+            self.tap("n" if last["kind"] == "p" else "p", last["bulk"])
+
+    def chain(self, kind, w, l, top, gate, bottom, count, bulk):
+        """Devices in series from bottom (left) to top (right), joined on Metal2 across any taps."""
+        for index in range(count):
+            self.mos(kind, w, l, top if index == count - 1 else None, gate,
+                     bottom if index == 0 else None, bulk, joined=index > 0)
+
+    def dummy(self, kind, w, l, net):
+        self.mos(kind, w, l, net, net, net, net if kind == "p" else "vss")
 
     def tap(self, kind, net):
         """Substrate tie (p) or well tie (n) with one stub."""
@@ -150,21 +218,37 @@ class Row:
             cell = self.sheet.pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
         active = self.sheet.boxes(cell, ACTIV)[-1]
         self.last_tap = self.x
-        self.items.append({"kind": "tap" + kind, "cell": cell, "x": self.x, "w": active[3], "bulk": net,
-                           "nets": (net,)})
+        self.items.append({"kind": "tap" + kind, "cell": cell, "x": self.x, "w": active[3], "width": active[2],
+                           "bulk": net, "nets": (net,)})
         self.x += active[2] + DEVICE_GAP
+
+    def resistors(self, w, l, first, last, count, dummy):
+        """Horizontal rhigh bank in series, first and last on the left, a dummy line above and below."""
+        first, last, dummy = map(self.net, (first, last, dummy))
+        cell = self.sheet.pcell("rhigh", {"w": f"{w}u", "l": f"{l}u", "b": "0"})
+        height = (count + 2) * RESISTOR_PITCH
+        self.x += 4.5
+        self.items.append({"kind": "r", "cell": cell, "x": self.x, "w": height, "width": l,
+                           "count": count, "nets": (first, last, dummy)})
+        self.x += l + 4.0
 
     def draw(self, base):
         sheet = self.sheet
+        self.close()
+        self.base = base
         top = base + max(item["w"] for item in self.items)
         contact = top + CONTACT_RISE
         first_track = contact + 0.16 + 0.7
         for index, net in enumerate(self.tracks):
             self.track_y[net] = first_track + index * TRACK_PITCH
-        end = first_track + len(self.tracks) * TRACK_PITCH
+        self.end = first_track + len(self.tracks) * TRACK_PITCH
 
+        previous = None
         for item in self.items:
             x = item["x"]
+            if item["kind"] == "r":
+                self.draw_resistors(item, base)
+                continue
             sheet.place(item["cell"], x, base)
             if item["kind"].startswith("tap"):
                 metal = sheet.boxes(item["cell"], METAL1)[0]
@@ -173,8 +257,19 @@ class Row:
             metal = sheet.boxes(item["cell"], METAL1)
             poly = sheet.boxes(item["cell"], POLY)[0]
             source, gate, drain = item["nets"]
-            self.stub(x + (metal[0][0] + metal[0][2]) / 2, base + metal[0][3], source)
-            self.stub(x + (metal[-1][0] + metal[-1][2]) / 2, base + metal[-1][3], drain)
+            source_x = x + (metal[0][0] + metal[0][2]) / 2
+            drain_x = x + (metal[-1][0] + metal[-1][2]) / 2
+            if item["joined"]:
+                joint = base + min(item["w"], previous["w"]) / 2
+                sheet.via1(previous["drain_x"], joint)
+                sheet.via1(source_x, joint)
+                sheet.box(METAL2, previous["drain_x"] - 0.15, joint - 0.12, source_x + 0.15, joint + 0.12)
+            else:
+                self.stub(source_x, base + metal[0][3], source)
+            if drain is not None:
+                self.stub(drain_x, base + metal[-1][3], drain)
+            item["drain_x"] = drain_x
+            previous = item
             gate_x = x + (poly[0] + poly[2]) / 2
             sheet.box(POLY, x + poly[0], base + poly[3] - 0.01, x + poly[2], contact + 0.16 + 0.07)
             sheet.box(CONT, gate_x - 0.08, contact, gate_x + 0.08, contact + 0.16)
@@ -192,54 +287,237 @@ class Row:
                 runs.append([item["bulk"], [item], index])
         for bulk, items, _ in runs:
             left = min(item["x"] for item in items) - 0.62
-            right = max(item["x"] + sheet.boxes(item["cell"], ACTIV)[-1][2] for item in items) + 0.62
-            sheet.box(NWELL, left, base - 0.62, right, top + 0.62)
+            right = max(item["x"] + item["width"] for item in items) + 0.62
+            sheet.box(NWELL, left, base - 0.62, right, max(base + item["w"] for item in items) + 0.62)
 
         # thick oxide over every device of the row, gate contacts included
         mos = [item for item in self.items if item["kind"] in ("n", "p")]
         if mos:
             left = min(item["x"] for item in mos) - 0.7
-            right = max(item["x"] + sheet.boxes(item["cell"], ACTIV)[-1][2] for item in mos) + 0.7
+            right = max(item["x"] + item["width"] for item in mos) + 0.7
             sheet.box(THICK_OXIDE, left, base - 0.7, right, contact + 0.6)
-        return end
+        return self.end
+
+    def draw_resistors(self, item, base):
+        sheet = self.sheet
+        cell, x, count = item["cell"], item["x"], item["count"]
+        first, last, dummy = item["nets"]
+        heads = sheet.boxes(cell, METAL1, rotation=3)
+        left_head, right_head = heads[0], heads[-1]
+        top_y = base + (count + 1) * RESISTOR_PITCH
+
+        def head_y(line):
+            return top_y - line * RESISTOR_PITCH + (left_head[1] + left_head[3]) / 2
+
+        for line in range(count + 2):
+            sheet.place(cell, x, top_y - line * RESISTOR_PITCH, rotation=3)
+        left_x = x + (left_head[0] + left_head[2]) / 2
+        right_x = x + (right_head[0] + right_head[2]) / 2
+
+        # series joints alternate between the right and the left heads
+        for segment in range(1, count):
+            head = right_x if segment % 2 else left_x
+            sheet.box(METAL1, head - 0.13, head_y(segment + 1) - 0.2, head + 0.13, head_y(segment) + 0.2)
+        self.stub(left_x, head_y(0) + 0.23, dummy)
+        self.stub(right_x, head_y(0) + 0.23, dummy)
+
+        # the other ends leave sideways and rise outside the bank
+        escapes = ((left_x, -1.2, 1, first), (left_x, -2.4, count, last), (left_x, -3.6, count + 1, dummy),
+                   (right_x, 1.2, count + 1, dummy))
+        for head, offset, line, net in escapes:
+            sheet.box(METAL1, min(head, head + offset) - 0.13, head_y(line) - 0.2,
+                      max(head, head + offset) + 0.13, head_y(line) + 0.2)
+            self.stub(head + offset, head_y(line), net)
 
     def stub(self, x, y, net):
         if net not in self.tracks:
             raise ValueError(f"net {net} has no track in its row")
-        self.pins.append({"x": x, "net": net})
         track = self.track_y[net]
         self.sheet.box(METAL1, x - 0.08, y, x + 0.08, track)
-        self.sheet.via1(x, track)
+        near = [pin["x"] for pin in self.pins if pin["net"] == net and abs(pin["x"] - x) < 0.5]
+        self.pins.append({"x": x, "net": net})
+        if near:
+            # vias closer than V1.b allows; bridge on Metal1 to the neighbour's via instead
+            self.sheet.box(METAL1, min(x, near[0]) - 0.08, track - 0.145, max(x, near[0]) + 0.08, track + 0.145)
+        else:
+            self.sheet.via1(x, track)
 
 
-# rectifier: pass switches, flip mirror and the replica of the summing input
-def rectifier(sheet, net):
-    nmos = sheet.row([net("vss"), net("rep"), net("rep_1"), net("rep_2"), net("stand_1"), net("stand_2"),
-                      net("vg"), net("f"), net("fd"), net("q"), net("qb"), net("outa"), net("outb"), net("iout")])
-    nmos.mos("n", 2, 1, net("vg"), net("vg"), net("rep"), net("vss"))
-    for index in (1, 2):
-        nmos.mos("n", 0.5, 10, net("rep"), net("rep"), net(f"rep_{index}"), net("vss"))
-        nmos.mos("n", 0.5, 10, net(f"rep_{index}"), net("rep"), net("vss"), net("vss"))
-    for index in (1, 2):
-        nmos.mos("n", 0.5, 10, net("f"), net("rep"), net(f"stand_{index}"), net("vss"))
-        nmos.mos("n", 0.5, 10, net(f"stand_{index}"), net("rep"), net("vss"), net("vss"))
-    nmos.mos("n", 2, 1, net("fd"), net("vg"), net("f"), net("vss"))
-    nmos.mos("n", 0.5, 0.45, net("qb"), net("q"), net("vss"), net("vss"))
-    nmos.mos("n", 0.5, 0.45, net("outb"), net("q"), net("iout"), net("vss"))
-    nmos.mos("n", 0.5, 0.45, net("outa"), net("q"), net("f"), net("vss"))
-    nmos.mos("n", 0.5, 0.45, net("outa"), net("qb"), net("iout"), net("vss"))
-    nmos.mos("n", 0.5, 0.45, net("outb"), net("qb"), net("f"), net("vss"))
+def chopper_nmos(row):
+    """Clock buffer and the NMOS halves of the transmission gates, gp and gn alternating."""
+    row.mos("n", 0.5, 1, "cb", "clk", "vss", "vss")
+    row.mos("n", 0.5, 0.5, "c", "cb", "vss", "vss")
+    row.dummy("n", 0.5, 0.45, "vss")
+    row.mos("n", 0.5, 0.45, "gp", "cb", "in", "vss")
+    row.mos("n", 0.5, 0.45, "gn", "c", "in", "vss")
+    row.mos("n", 0.5, 0.45, "gp", "c", "vcm", "vss")
+    row.mos("n", 0.5, 0.45, "gn", "cb", "vcm", "vss")
+    row.dummy("n", 0.5, 0.45, "vss")
+
+
+def chopper_pmos(row):
+    row.mos("p", 0.5, 1, "cb", "clk", "vdd", "vdd")
+    row.mos("p", 0.5, 0.5, "c", "cb", "vdd", "vdd")
+    row.dummy("p", 0.5, 0.4, "vdd")
+    row.mos("p", 0.5, 0.4, "gp", "c", "in", "vdd")
+    row.mos("p", 0.5, 0.4, "gn", "cb", "in", "vdd")
+    row.mos("p", 0.5, 0.4, "gp", "cb", "vcm", "vdd")
+    row.mos("p", 0.5, 0.4, "gn", "c", "vcm", "vdd")
+    row.dummy("p", 0.5, 0.4, "vdd")
+
+
+def transconductor(sheet, net, gap):
+    """Chopped, degenerated PMOS transconductor: rows from the resistor bank up to the tails."""
+    bank = sheet.row(net, "vss s1 s2", gap)
+    bank.resistors(0.5, 100, "s1", "s2", 12, "vss")
+
+    # output mirrors, copy and reference strings interleaved, then the cascodes and the chopper
+    mirrors = sheet.row(net, "vss d1 d2 x1 y1 x2 y2")
+    mirrors.dummy("n", 1, 10, "vss")
+    for side in ("1", "2"):
+        for drain in ("x", "y", "y", "x"):
+            mirrors.chain("n", 1, 10, drain + side, "d" + side, "vss", 2, "vss")
+    mirrors.dummy("n", 1, 10, "vss")
+
+    cascodes = sheet.row(net, "vss vcas x1 y1 x2 y2 d1 d2 outa outb clk cb c in vcm gp gn")
+    cascodes.chain("n", 0.5, 10, "vcas", "vcas", "vss", 8, "vss")
+    cascodes.mos("n", 8, 1, "d1", "vcas", "x1", "vss")
+    cascodes.mos("n", 8, 1, "outb", "vcas", "y1", "vss")
+    cascodes.mos("n", 8, 1, "outa", "vcas", "y2", "vss")
+    cascodes.mos("n", 8, 1, "d2", "vcas", "x2", "vss")
+    chopper_nmos(cascodes)
+
+    # input pair in its two source wells, A A B B B B A A, between the PMOS cascodes
+    pair = sheet.row(net, "vdd vcas s1 s2 p1a p1b p2a p2b gp gn outa outb d1 d2 clk cb c in vcm")
+    pair.mos("p", 5, 1, "outa", "vcas", "p1a", "p1a")
+    pair.mos("p", 5, 1, "d1", "vcas", "p1b", "p1b")
+    pair.dummy("p", 5, 2, "s1")
+    for drain, gate, source in (("p1a", "gp", "s1"), ("p1b", "gp", "s1"),
+                                ("p2a", "gn", "s2"), ("p2b", "gn", "s2"), ("p2b", "gn", "s2"), ("p2a", "gn", "s2"),
+                                ("p1b", "gp", "s1"), ("p1a", "gp", "s1")):
+        pair.mos("p", 5, 2, drain, gate, source, source)
+    pair.dummy("p", 5, 2, "s1")
+    pair.mos("p", 5, 1, "outb", "vcas", "p2a", "p2a")
+    pair.mos("p", 5, 1, "d2", "vcas", "p2b", "p2b")
+    chopper_pmos(pair)
+
+    # tails, 15 units a side interleaved over two rows about the bias diode
+    for pattern in ("ABABABABCBABABABA", "BABABABCEABABABA"):
+        tails = sheet.row(net, "vdd ib s1 s2" + (" vcas" if "E" in pattern else ""))
+        tails.dummy("p", 2, 10, "vdd")
+        for unit in pattern:
+            drain = {"A": "s1", "B": "s2", "C": "ib", "E": "vcas"}[unit]
+            tails.mos("p", 2, 10, drain, "ib", "vdd", "vdd")
+        tails.dummy("p", 2, 10, "vdd")
+
+
+def comparator(sheet, net, gap):
+    """Preamplifier, decision circuit and output buffer."""
+    lift = sheet.row(net, "vss pl", gap)
+    lift.chain("n", 2, 10, "pl", "pl", "vss", 16, "vss")
+
+    sinks = sheet.row(net, "vss pl pa pb fg fr tail1")
+    sinks.chain("n", 2, 10, "pa", "pl", "vss", 4, "vss")
+    sinks.mos("n", 1, 5, "pa", "pa", "pl", "vss")
+    for index in range(4):
+        sinks.mos("n", 1, 5, "fr", "fr", "pl", "vss")
+    sinks.mos("n", 1, 5, "pb", "pb", "pl", "vss")
+    sinks.chain("n", 2, 10, "pb", "pl", "vss", 4, "vss")
+    sinks.mos("n", 1, 1, "tail1", "fg", "pa", "vss")
+    for index in range(4):
+        sinks.mos("n", 1, 1, "fg", "fg", "fr", "vss")
+    sinks.mos("n", 1, 1, "tail1", "fg", "pb", "vss")
+
+    # decision quad about its centre: diodes outside, cross pair inside
+    decision = sheet.row(net, "vss qs dx dy rc cg tail2 za zm zc zo q")
+    decision.dummy("n", 0.7, 2.8, "vss")
+    decision.mos("n", 0.7, 2.8, "dx", "dx", "qs", "vss")
+    decision.mos("n", 0.7, 2.8, "dy", "dx", "qs", "vss")
+    decision.mos("n", 0.7, 2.8, "dx", "dy", "qs", "vss")
+    decision.mos("n", 0.7, 2.8, "dy", "dy", "qs", "vss")
+    decision.dummy("n", 0.7, 2.8, "vss")
+    decision.mos("n", 0.7, 2.8, "rc", "rc", "qs", "vss")
+    decision.mos("n", 1, 2, "qs", "qs", "vss", "vss")
+    decision.mos("n", 0.5, 1, "cg", "cg", "rc", "vss")
+    decision.mos("n", 0.5, 1, "tail2", "cg", "dx", "vss")
+    decision.mos("n", 0.5, 1, "tail2", "cg", "dy", "vss")
+    decision.mos("n", 0.5, 3, "za", "za", "vss", "vss")
+    decision.mos("n", 0.5, 3, "zm", "za", "vss", "vss")
+    decision.mos("n", 0.5, 1, "zc", "zc", "vss", "vss")
+    decision.mos("n", 0.5, 1, "zo", "zc", "vss", "vss")
+    decision.mos("n", 0.5, 0.5, "q", "zo", "vss", "vss")
+
+    # preamplifier pair A B A B B A B A in the tail1 well, gm stage in the tail2 well
+    pair = sheet.row(net, "vdd tail1 tail2 in vcm pa pb dx dy zs za zc zm zo q")
+    pair.dummy("p", 4, 10, "tail1")
+    for side in "ABABBABA":
+        if side == "A":
+            pair.mos("p", 4, 10, "pa", "in", "tail1", "tail1")
+        else:
+            pair.mos("p", 4, 10, "pb", "vcm", "tail1", "tail1")
+    pair.dummy("p", 4, 10, "tail1")
+    pair.dummy("p", 1, 2, "tail2")
+    pair.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
+    pair.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
+    pair.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
+    pair.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
+    pair.dummy("p", 1, 2, "tail2")
+    pair.mos("p", 0.5, 1, "za", "dx", "zs", "vdd")
+    pair.mos("p", 0.5, 1, "zc", "dy", "zs", "vdd")
+    pair.mos("p", 0.5, 3, "zm", "zm", "vdd", "vdd")
+    pair.mos("p", 0.5, 3, "zo", "zm", "vdd", "vdd")
+    pair.mos("p", 0.5, 0.5, "q", "zo", "vdd", "vdd")
+
+    # current sources from the 20 nA diode
+    sources = sheet.row(net, "vdd ib tail1 tail2 zs")
+    sources.dummy("p", 1, 10, "vdd")
+    for drain in ("tail1", "tail1", "tail2", "tail1", "ib", "tail1", "tail2", "tail1", "tail2", "zs", "zs"):
+        sources.mos("p", 1, 10, drain, "ib", "vdd", "vdd")
+    sources.dummy("p", 1, 10, "vdd")
+
+    clamps = sheet.row(net, "vdd ib fg cg")
+    clamps.chain("p", 1, 10, "fg", "ib", "vdd", 4, "vdd")
+    clamps.chain("p", 1, 10, "cg", "ib", "vdd", 8, "vdd")
+
+
+def rectifier(sheet, net, gap):
+    """Pass switches, their XOR drive, the flip mirror and the replica of the summing input."""
+    nmos = sheet.row(net, "vss rep vg f fd q qb c cb x sb s outa outb iout", gap)
+    nmos.mos("n", 2, 1, "vg", "vg", "rep", "vss")
+    for index in range(2):
+        nmos.chain("n", 0.5, 10, "rep", "rep", "vss", 2, "vss")
+    for index in range(2):
+        nmos.chain("n", 0.5, 10, "f", "rep", "vss", 2, "vss")
+    nmos.mos("n", 2, 1, "fd", "vg", "f", "vss")
+    nmos.mos("n", 0.5, 0.45, "qb", "q", "vss", "vss")
+    nmos.mos("n", 0.5, 0.45, "x", "cb", "q", "vss")
+    nmos.mos("n", 0.5, 0.45, "x", "c", "qb", "vss")
+    nmos.mos("n", 0.5, 0.45, "sb", "x", "vss", "vss")
+    nmos.mos("n", 0.5, 0.45, "s", "sb", "vss", "vss")
+    nmos.mos("n", 0.5, 0.45, "outb", "s", "iout", "vss")
+    nmos.mos("n", 0.5, 0.45, "outa", "s", "f", "vss")
+    nmos.mos("n", 0.5, 0.45, "outa", "sb", "iout", "vss")
+    nmos.mos("n", 0.5, 0.45, "outb", "sb", "f", "vss")
     nmos.tap("p", net("vss"))
 
-    pmos = sheet.row([net("vdd"), net("ib"), net("vg"), net("fd"), net("iout"), net("q"), net("qb")])
+    pmos = sheet.row(net, "vdd ib vg fd iout q qb c cb x sb s")
     for index in range(10):
-        pmos.mos("p", 1, 10, net("ib"), net("ib"), net("vdd"), net("vdd"))
-    pmos.mos("p", 1, 10, net("vg"), net("ib"), net("vdd"), net("vdd"))
+        pmos.mos("p", 1, 10, "ib", "ib", "vdd", "vdd")
+    pmos.mos("p", 1, 10, "vg", "ib", "vdd", "vdd")
     for index in range(2):
-        pmos.mos("p", 2, 10, net("fd"), net("fd"), net("vdd"), net("vdd"))
-        pmos.mos("p", 2, 10, net("iout"), net("fd"), net("vdd"), net("vdd"))
-    pmos.mos("p", 0.5, 0.4, net("qb"), net("q"), net("vdd"), net("vdd"))
+        pmos.mos("p", 2, 10, "fd", "fd", "vdd", "vdd")
+        pmos.mos("p", 2, 10, "iout", "fd", "vdd", "vdd")
+    pmos.mos("p", 0.5, 0.4, "qb", "q", "vdd", "vdd")
+    pmos.mos("p", 0.5, 0.4, "x", "c", "q", "vdd")
+    pmos.mos("p", 0.5, 0.4, "x", "cb", "qb", "vdd")
+    pmos.mos("p", 0.5, 0.4, "sb", "x", "vdd", "vdd")
+    pmos.mos("p", 0.5, 0.4, "s", "sb", "vdd", "vdd")
     pmos.tap("n", net("vdd"))
+
+
+def local(prefix, ports):
+    """Block nets: ports by the name given, every other net under the block's prefix."""
+    return lambda name: None if name is None else ports.get(name, f"{prefix}_{name}")
 
 
 def build(name, blocks, trunks, ports):
@@ -247,19 +525,32 @@ def build(name, blocks, trunks, ports):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     sheet = Sheet(layout, name)
-    for block, net in blocks:
-        block(sheet, net)
-    sheet.finish(trunks, ports)
+    for block, prefix, block_ports, ring in blocks:
+        first = len(sheet.rows)
+        block(sheet, local(prefix, block_ports), BLOCK_GAP if first else ROW_GAP + RING_MARGIN)
+        if ring:
+            sheet.ring(first, len(sheet.rows) - 1, "vss")
+    sheet.finish(trunks, {net: net for net in ports})
     os.makedirs(OUT, exist_ok=True)
     layout.write(os.path.join(OUT, f"{name}.gds"))
-    return layout
 
 
-def local(prefix, ports):
-    return lambda name: ports.get(name, f"{prefix}_{name}")
+SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 
+build("rectifier",
+      [(rectifier, "rec", {**SUPPLIES, **{port: port for port in ("outa", "outb", "q", "c", "cb", "ib", "iout")}}, False)],
+      ["vdd", "vss", "ib", "q", "c", "cb", "outa", "outb", "iout", "rec_vg", "rec_fd", "rec_qb", "rec_x", "rec_sb", "rec_s"],
+      ["vdd", "vss", "outa", "outb", "q", "c", "cb", "ib", "iout"])
 
-rectifier_ports = {name: name for name in ("vdd", "vss", "outa", "outb", "q", "ib", "iout")}
-build("rectifier", [(rectifier, local("rec", rectifier_ports))],
-      ["vdd", "vss", "ib", "q", "outa", "outb", "iout", "rec_vg", "rec_fd", "rec_qb"],
-      rectifier_ports)
+build("channel",
+      [(transconductor, "gm", {**SUPPLIES, "ib": "ib_gm", "outa": "outa", "outb": "outb", "clk": "clk", "in": "in",
+                               "vcm": "vcm", "c": "c", "cb": "cb"}, True),
+       (comparator, "cmp", {**SUPPLIES, "ib": "ib_cmp", "in": "in", "vcm": "vcm", "q": "q"}, True),
+       (rectifier, "rec", {**SUPPLIES, "ib": "ib_rec", "iout": "iout", "outa": "outa", "outb": "outb", "q": "q",
+                           "c": "c", "cb": "cb"}, False)],
+      ["vdd", "vss", "in", "vcm", "clk", "ib_gm", "ib_cmp", "ib_rec", "iout", "q", "outa", "outb", "c", "cb",
+       "gm_s1", "gm_s2", "gm_vcas", "gm_d1", "gm_d2", "gm_x1", "gm_x2", "gm_y1", "gm_y2", "gm_gp", "gm_gn",
+       "cmp_tail1", "cmp_tail2", "cmp_pl", "cmp_pa", "cmp_pb", "cmp_fg", "cmp_cg", "cmp_dx", "cmp_dy",
+       "cmp_zs", "cmp_za", "cmp_zc", "cmp_zm", "cmp_zo",
+       "rec_vg", "rec_fd", "rec_qb", "rec_x", "rec_sb", "rec_s"],
+      ["vdd", "vss", "in", "vcm", "clk", "ib_gm", "ib_cmp", "ib_rec", "iout", "q"])
