@@ -19,9 +19,9 @@ NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
 # routing in um
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.24
-TRUNK_PITCH = 1.0
+TRUNK_PITCH = 1.5
 TRUNK_WIDTH = 0.3
 DEVICE_GAP = 1.2
 WELL_GAP = 2.0
@@ -70,8 +70,9 @@ class Sheet:
     def place(self, cell, x, y, rotation=0):
         self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, um(x), um(y))))
 
-    def row(self, net, tracks, gap=ROW_GAP):
+    def row(self, net, tracks, gap=ROW_GAP, pitch=TRACK_PITCH):
         row = Row(self, net, [net(name) for name in tracks.split()], gap)
+        row.pitch = pitch
         self.rows.append(row)
         return row
 
@@ -86,57 +87,67 @@ class Sheet:
     def via2(self, x, y):
         self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def finish(self, trunks, ports):
+    def finish(self, ports):
         """Stack the rows, draw stubs, tracks, trunks and rings, and label the ports."""
         y = 0.0
         for row in self.rows:
             y = row.draw(y + row.gap)
         width = max(row.x for row in self.rows)
-        right = width + RING_MARGIN + 2.0
 
-        ring_x = {}
         for first, last, net in self.rings:
             low = self.rows[first].base - RING_MARGIN
             high = self.rows[last].end + 0.6
             self.substrate_ring(-RING_MARGIN, low, width + RING_MARGIN, high)
             for row in self.rows[first:last + 1]:
-                ring_x[id(row)] = -RING_MARGIN + 0.39
                 if net in row.track_y:
                     row.pins.append({"x": -RING_MARGIN + 0.39, "net": net})
                     self.via1(-RING_MARGIN + 0.39, row.track_y[net])
 
-        trunk_x = {net: right + TRUNK_PITCH * (index + 0.5) for index, net in enumerate(trunks)}
-        reach = {}
+        # a trunk for every net in more than one channel, and for every port
+        channels = {}
+        for row in self.rows:
+            for net in row.track_y:
+                channels.setdefault(net, []).append(row)
+        trunks = [net for net, rows in channels.items() if len(rows) > 1 or net in ports]
+        for port in ports:
+            if port not in channels:
+                raise ValueError(f"port {port} has no track")
+
+        # each trunk goes to the free slot nearest the middle of its pins, longest first
+        placed = []
+        trunk_x = {}
+        spans = {}
+        for net in trunks:
+            ys = [row.track_y[net] for row in channels[net]]
+            xs = sorted(pin["x"] for row in channels[net] for pin in row.pins if pin["net"] == net)
+            spans[net] = (min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.8), xs[len(xs) // 2])
+        for net in sorted(trunks, key=lambda name: spans[name][0] - spans[name][1]):
+            low, high, middle = spans[net]
+            slot = round(middle / TRUNK_PITCH)
+            for step in range(400):
+                x = (slot + (step + 1) // 2 * (1 if step % 2 else -1)) * TRUNK_PITCH
+                if all(abs(x - other) >= TRUNK_PITCH or high + 0.3 < bottom or low - 0.3 > top
+                       for other, bottom, top in placed):
+                    break
+            placed.append((x, low, high))
+            trunk_x[net] = x
+
         for row in self.rows:
             for net, track_y in row.track_y.items():
                 xs = [pin["x"] for pin in row.pins if pin["net"] == net]
                 if net in trunk_x:
                     xs.append(trunk_x[net])
                     self.via2(trunk_x[net], track_y)
-                    reach.setdefault(net, []).append(track_y)
                 if len(xs) < 2:
                     raise ValueError(f"net {net} has one pin in its channel and no trunk")
-                self.box(METAL2, min(xs) - 0.2, track_y - TRACK_WIDTH / 2, max(xs) + 0.2, track_y + TRACK_WIDTH / 2)
+                right = max(max(xs), min(xs) + 0.4)
+                self.box(METAL2, min(xs) - 0.2, track_y - TRACK_WIDTH / 2, right + 0.2, track_y + TRACK_WIDTH / 2)
         for net, x in trunk_x.items():
-            if net not in reach:
-                raise ValueError(f"trunk {net} reaches no track")
-            low, high = min(reach[net]) - 0.2, max(reach[net]) + 0.2
+            low, high, _ = spans[net]
+            self.box(METAL3, x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
             if net in ports:
-                high = y + 1.0
                 self.box(METAL3_PIN, x - TRUNK_WIDTH / 2, high - 0.6, x + TRUNK_WIDTH / 2, high)
                 self.label(METAL3_PIN, x, high - 0.3, ports[net])
-            self.box(METAL3, x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
-
-        channels = {}
-        for row in self.rows:
-            for net in row.track_y:
-                channels[net] = channels.get(net, 0) + 1
-        for net, count in channels.items():
-            if count > 1 and net not in trunk_x:
-                raise ValueError(f"net {net} spans {count} channels and has no trunk")
-        for port in ports:
-            if port not in trunk_x:
-                raise ValueError(f"port {port} has no trunk")
 
     def substrate_ring(self, x1, y1, x2, y2):
         width = 0.78
@@ -173,6 +184,9 @@ class Row:
         self.base = 0.0
         self.end = 0.0
 
+    def skip(self, width):
+        self.x += width
+
     def well_break(self, bulk):
         if self.bulk is not None and bulk != self.bulk:
             self.x += WELL_GAP
@@ -181,6 +195,12 @@ class Row:
     def mos(self, kind, w, l, drain, gate, source, bulk, joined=False):
         """One single-finger sg13_hv device, source on the left."""
         drain, gate, source, bulk = map(self.net, (drain, gate, source, bulk))
+        kinds = [item["kind"] for item in self.items if item["kind"] in ("n", "p")]
+        if kinds and kinds[-1] != kind:
+            self.close()
+            self.x += WELL_GAP
+            self.bulk = None
+            self.last_tap = None
         if kind == "p" and self.bulk is not None and bulk != self.bulk:
             self.close()
         if kind == "p":
@@ -240,8 +260,8 @@ class Row:
         contact = top + CONTACT_RISE
         first_track = contact + 0.16 + 0.7
         for index, net in enumerate(self.tracks):
-            self.track_y[net] = first_track + index * TRACK_PITCH
-        self.end = first_track + len(self.tracks) * TRACK_PITCH
+            self.track_y[net] = first_track + index * self.pitch
+        self.end = first_track + len(self.tracks) * self.pitch
 
         previous = None
         for item in self.items:
@@ -379,7 +399,7 @@ def transconductor(sheet, net, gap):
             mirrors.chain("n", 1, 10, drain + side, "d" + side, "vss", 2, "vss")
     mirrors.dummy("n", 1, 10, "vss")
 
-    cascodes = sheet.row(net, "vss vcas x1 y1 x2 y2 d1 d2 outa outb clk cb c in vcm gp gn")
+    cascodes = sheet.row(net, "in gp vcm gn vss vcas x1 y1 x2 y2 d1 d2 outa outb clk cb c")
     cascodes.chain("n", 0.5, 10, "vcas", "vcas", "vss", 8, "vss")
     cascodes.mos("n", 8, 1, "d1", "vcas", "x1", "vss")
     cascodes.mos("n", 8, 1, "outb", "vcas", "y1", "vss")
@@ -388,7 +408,7 @@ def transconductor(sheet, net, gap):
     chopper_nmos(cascodes)
 
     # input pair in its two source wells, A A B B B B A A, between the PMOS cascodes
-    pair = sheet.row(net, "vdd vcas s1 s2 p1a p1b p2a p2b gp gn outa outb d1 d2 clk cb c in vcm")
+    pair = sheet.row(net, "in gp vcm gn s1 s2 p1a p1b p2a p2b outa outb d1 d2 vcas vdd clk cb c")
     pair.mos("p", 5, 1, "outa", "vcas", "p1a", "p1a")
     pair.mos("p", 5, 1, "d1", "vcas", "p1b", "p1b")
     pair.dummy("p", 5, 2, "s1")
@@ -416,57 +436,61 @@ def comparator(sheet, net, gap):
     lift = sheet.row(net, "vss pl", gap)
     lift.chain("n", 2, 10, "pl", "pl", "vss", 16, "vss")
 
-    sinks = sheet.row(net, "vss pl pa pb fg fr tail1")
-    sinks.chain("n", 2, 10, "pa", "pl", "vss", 4, "vss")
-    sinks.mos("n", 1, 5, "pa", "pa", "pl", "vss")
+    # preamplifier loads and floor clamps, pa side left and pb side right
+    loads = sheet.row(net, "pa vss pb pl fg fr tail1")
+    loads.chain("n", 2, 10, "pa", "pl", "vss", 4, "vss")
+    loads.mos("n", 1, 5, "pa", "pa", "pl", "vss")
+    loads.mos("n", 1, 1, "tail1", "fg", "pa", "vss")
     for index in range(4):
-        sinks.mos("n", 1, 5, "fr", "fr", "pl", "vss")
-    sinks.mos("n", 1, 5, "pb", "pb", "pl", "vss")
-    sinks.chain("n", 2, 10, "pb", "pl", "vss", 4, "vss")
-    sinks.mos("n", 1, 1, "tail1", "fg", "pa", "vss")
+        loads.mos("n", 1, 5, "fr", "fr", "pl", "vss")
     for index in range(4):
-        sinks.mos("n", 1, 1, "fg", "fg", "fr", "vss")
-    sinks.mos("n", 1, 1, "tail1", "fg", "pb", "vss")
+        loads.mos("n", 1, 1, "fg", "fg", "fr", "vss")
+    loads.mos("n", 1, 1, "tail1", "fg", "pb", "vss")
+    loads.mos("n", 1, 5, "pb", "pb", "pl", "vss")
+    loads.chain("n", 2, 10, "vss", "pl", "pb", 4, "vss")
 
-    # decision quad about its centre: diodes outside, cross pair inside
-    decision = sheet.row(net, "vss qs dx dy rc cg tail2 za zm zc zo q")
-    decision.dummy("n", 0.7, 2.8, "vss")
-    decision.mos("n", 0.7, 2.8, "dx", "dx", "qs", "vss")
-    decision.mos("n", 0.7, 2.8, "dy", "dx", "qs", "vss")
-    decision.mos("n", 0.7, 2.8, "dx", "dy", "qs", "vss")
-    decision.mos("n", 0.7, 2.8, "dy", "dy", "qs", "vss")
-    decision.dummy("n", 0.7, 2.8, "vss")
-    decision.mos("n", 0.7, 2.8, "rc", "rc", "qs", "vss")
-    decision.mos("n", 1, 2, "qs", "qs", "vss", "vss")
-    decision.mos("n", 0.5, 1, "cg", "cg", "rc", "vss")
-    decision.mos("n", 0.5, 1, "tail2", "cg", "dx", "vss")
-    decision.mos("n", 0.5, 1, "tail2", "cg", "dy", "vss")
-    decision.mos("n", 0.5, 3, "za", "za", "vss", "vss")
-    decision.mos("n", 0.5, 3, "zm", "za", "vss", "vss")
-    decision.mos("n", 0.5, 1, "zc", "zc", "vss", "vss")
-    decision.mos("n", 0.5, 1, "zo", "zc", "vss", "vss")
-    decision.mos("n", 0.5, 0.5, "q", "zo", "vss", "vss")
+    # preamplifier pair over two rows, A B B A under B A A B; beside the lower one the gm stage,
+    # the decision quad about its centre (diodes outside) and the buffer, so their nets stay short
+    lower = sheet.row(net, "pa tail1 dx tail2 pb vss dy in za vcm zc qs zm rc zo cg zs vdd q")
+    lower.skip(30)
+    lower.dummy("p", 4, 10, "tail1")
+    for side in "ABBA":
+        lower.mos("p", 4, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
+    lower.dummy("p", 4, 10, "tail1")
+    lower.dummy("p", 1, 2, "tail2")
+    lower.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
+    lower.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
+    lower.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
+    lower.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
+    lower.dummy("p", 1, 2, "tail2")
+    lower.mos("n", 0.5, 1, "tail2", "cg", "dx", "vss")
+    lower.dummy("n", 0.7, 2.8, "vss")
+    lower.mos("n", 0.7, 2.8, "dx", "dx", "qs", "vss")
+    lower.mos("n", 0.7, 2.8, "dy", "dx", "qs", "vss")
+    lower.mos("n", 0.7, 2.8, "dx", "dy", "qs", "vss")
+    lower.mos("n", 0.7, 2.8, "dy", "dy", "qs", "vss")
+    lower.dummy("n", 0.7, 2.8, "vss")
+    lower.mos("n", 0.5, 1, "tail2", "cg", "dy", "vss")
+    lower.mos("p", 0.5, 1, "za", "dx", "zs", "vdd")
+    lower.mos("p", 0.5, 1, "zc", "dy", "zs", "vdd")
+    lower.mos("p", 0.5, 3, "zm", "zm", "vdd", "vdd")
+    lower.mos("p", 0.5, 3, "zo", "zm", "vdd", "vdd")
+    lower.mos("p", 0.5, 0.5, "q", "zo", "vdd", "vdd")
+    lower.mos("n", 0.5, 0.5, "q", "zo", "vss", "vss")
+    lower.mos("n", 0.5, 1, "zo", "zc", "vss", "vss")
+    lower.mos("n", 0.5, 1, "zc", "zc", "vss", "vss")
+    lower.mos("n", 0.5, 3, "zm", "za", "vss", "vss")
+    lower.mos("n", 0.5, 3, "za", "za", "vss", "vss")
+    lower.mos("n", 0.7, 2.8, "rc", "rc", "qs", "vss")
+    lower.mos("n", 1, 2, "qs", "qs", "vss", "vss")
+    lower.mos("n", 0.5, 1, "cg", "cg", "rc", "vss")
 
-    # preamplifier pair A B A B B A B A in the tail1 well, gm stage in the tail2 well
-    pair = sheet.row(net, "vdd tail1 tail2 in vcm pa pb dx dy zs za zc zm zo q")
-    pair.dummy("p", 4, 10, "tail1")
-    for side in "ABABBABA":
-        if side == "A":
-            pair.mos("p", 4, 10, "pa", "in", "tail1", "tail1")
-        else:
-            pair.mos("p", 4, 10, "pb", "vcm", "tail1", "tail1")
-    pair.dummy("p", 4, 10, "tail1")
-    pair.dummy("p", 1, 2, "tail2")
-    pair.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
-    pair.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
-    pair.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
-    pair.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
-    pair.dummy("p", 1, 2, "tail2")
-    pair.mos("p", 0.5, 1, "za", "dx", "zs", "vdd")
-    pair.mos("p", 0.5, 1, "zc", "dy", "zs", "vdd")
-    pair.mos("p", 0.5, 3, "zm", "zm", "vdd", "vdd")
-    pair.mos("p", 0.5, 3, "zo", "zm", "vdd", "vdd")
-    pair.mos("p", 0.5, 0.5, "q", "zo", "vdd", "vdd")
+    upper = sheet.row(net, "pa tail1 pb vcm in")
+    upper.skip(30)
+    upper.dummy("p", 4, 10, "tail1")
+    for side in "BAAB":
+        upper.mos("p", 4, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
+    upper.dummy("p", 4, 10, "tail1")
 
     # current sources from the 20 nA diode
     sources = sheet.row(net, "vdd ib tail1 tail2 zs")
@@ -520,7 +544,7 @@ def local(prefix, ports):
     return lambda name: None if name is None else ports.get(name, f"{prefix}_{name}")
 
 
-def build(name, blocks, trunks, ports):
+def build(name, blocks, ports):
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
@@ -530,7 +554,7 @@ def build(name, blocks, trunks, ports):
         block(sheet, local(prefix, block_ports), BLOCK_GAP if first else ROW_GAP + RING_MARGIN)
         if ring:
             sheet.ring(first, len(sheet.rows) - 1, "vss")
-    sheet.finish(trunks, {net: net for net in ports})
+    sheet.finish({net: net for net in ports})
     os.makedirs(OUT, exist_ok=True)
     layout.write(os.path.join(OUT, f"{name}.gds"))
 
@@ -539,7 +563,6 @@ SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 
 build("rectifier",
       [(rectifier, "rec", {**SUPPLIES, **{port: port for port in ("outa", "outb", "q", "c", "cb", "ib", "iout")}}, False)],
-      ["vdd", "vss", "ib", "q", "c", "cb", "outa", "outb", "iout", "rec_vg", "rec_fd", "rec_qb", "rec_x", "rec_sb", "rec_s"],
       ["vdd", "vss", "outa", "outb", "q", "c", "cb", "ib", "iout"])
 
 build("channel",
@@ -548,9 +571,4 @@ build("channel",
        (comparator, "cmp", {**SUPPLIES, "ib": "ib_cmp", "in": "in", "vcm": "vcm", "q": "q"}, True),
        (rectifier, "rec", {**SUPPLIES, "ib": "ib_rec", "iout": "iout", "outa": "outa", "outb": "outb", "q": "q",
                            "c": "c", "cb": "cb"}, False)],
-      ["vdd", "vss", "in", "vcm", "clk", "ib_gm", "ib_cmp", "ib_rec", "iout", "q", "outa", "outb", "c", "cb",
-       "gm_s1", "gm_s2", "gm_vcas", "gm_d1", "gm_d2", "gm_x1", "gm_x2", "gm_y1", "gm_y2", "gm_gp", "gm_gn",
-       "cmp_tail1", "cmp_tail2", "cmp_pl", "cmp_pa", "cmp_pb", "cmp_fg", "cmp_cg", "cmp_dx", "cmp_dy",
-       "cmp_zs", "cmp_za", "cmp_zc", "cmp_zm", "cmp_zo",
-       "rec_vg", "rec_fd", "rec_qb", "rec_x", "rec_sb", "rec_s"],
       ["vdd", "vss", "in", "vcm", "clk", "ib_gm", "ib_cmp", "ib_rec", "iout", "q"])
