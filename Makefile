@@ -32,7 +32,7 @@ bench: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-ci: tables
+ci: tables layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

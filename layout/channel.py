@@ -20,7 +20,7 @@ THICK_OXIDE = (44, 0)
 
 # routing in um
 TRACK_PITCH = 0.8
-TRACK_WIDTH = 0.24
+TRACK_WIDTH = 0.2
 TRUNK_PITCH = 1.5
 TRUNK_WIDTH = 0.3
 DEVICE_GAP = 1.2
@@ -436,61 +436,61 @@ def comparator(sheet, net, gap):
     lift = sheet.row(net, "vss pl", gap)
     lift.chain("n", 2, 10, "pl", "pl", "vss", 16, "vss")
 
-    # preamplifier loads and floor clamps, pa side left and pb side right
+    # preamplifier loads, pa side left and pb side right of the middle, floor references last
     loads = sheet.row(net, "pa vss pb pl fg fr tail1")
     loads.chain("n", 2, 10, "pa", "pl", "vss", 4, "vss")
     loads.mos("n", 1, 5, "pa", "pa", "pl", "vss")
     loads.mos("n", 1, 1, "tail1", "fg", "pa", "vss")
+    loads.mos("n", 1, 1, "tail1", "fg", "pb", "vss")
+    loads.mos("n", 1, 5, "pb", "pb", "pl", "vss")
+    loads.chain("n", 2, 10, "vss", "pl", "pb", 4, "vss")
     for index in range(4):
         loads.mos("n", 1, 5, "fr", "fr", "pl", "vss")
     for index in range(4):
         loads.mos("n", 1, 1, "fg", "fg", "fr", "vss")
-    loads.mos("n", 1, 1, "tail1", "fg", "pb", "vss")
-    loads.mos("n", 1, 5, "pb", "pb", "pl", "vss")
-    loads.chain("n", 2, 10, "vss", "pl", "pb", 4, "vss")
 
-    # preamplifier pair over two rows, A B B A under B A A B; beside the lower one the gm stage,
-    # the decision quad about its centre (diodes outside) and the buffer, so their nets stay short
-    lower = sheet.row(net, "pa tail1 dx tail2 pb vss dy in za vcm zc qs zm rc zo cg zs vdd q")
-    lower.skip(30)
-    lower.dummy("p", 4, 10, "tail1")
-    for side in "ABBA":
-        lower.mos("p", 4, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
-    lower.dummy("p", 4, 10, "tail1")
-    lower.dummy("p", 1, 2, "tail2")
-    lower.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
-    lower.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
-    lower.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
-    lower.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
-    lower.dummy("p", 1, 2, "tail2")
-    lower.mos("n", 0.5, 1, "tail2", "cg", "dx", "vss")
-    lower.dummy("n", 0.7, 2.8, "vss")
-    lower.mos("n", 0.7, 2.8, "dx", "dx", "qs", "vss")
-    lower.mos("n", 0.7, 2.8, "dy", "dx", "qs", "vss")
-    lower.mos("n", 0.7, 2.8, "dx", "dy", "qs", "vss")
-    lower.mos("n", 0.7, 2.8, "dy", "dy", "qs", "vss")
-    lower.dummy("n", 0.7, 2.8, "vss")
-    lower.mos("n", 0.5, 1, "tail2", "cg", "dy", "vss")
-    lower.mos("p", 0.5, 1, "za", "dx", "zs", "vdd")
-    lower.mos("p", 0.5, 1, "zc", "dy", "zs", "vdd")
-    lower.mos("p", 0.5, 3, "zm", "zm", "vdd", "vdd")
-    lower.mos("p", 0.5, 3, "zo", "zm", "vdd", "vdd")
-    lower.mos("p", 0.5, 0.5, "q", "zo", "vdd", "vdd")
-    lower.mos("n", 0.5, 0.5, "q", "zo", "vss", "vss")
-    lower.mos("n", 0.5, 1, "zo", "zc", "vss", "vss")
-    lower.mos("n", 0.5, 1, "zc", "zc", "vss", "vss")
-    lower.mos("n", 0.5, 3, "zm", "za", "vss", "vss")
-    lower.mos("n", 0.5, 3, "za", "za", "vss", "vss")
-    lower.mos("n", 0.7, 2.8, "rc", "rc", "qs", "vss")
-    lower.mos("n", 1, 2, "qs", "qs", "vss", "vss")
-    lower.mos("n", 0.5, 1, "cg", "cg", "rc", "vss")
-
-    upper = sheet.row(net, "pa tail1 pb vcm in")
-    upper.skip(30)
-    upper.dummy("p", 4, 10, "tail1")
+    # preamplifier pair over two rows, B A A B under A B B A
+    inner = sheet.row(net, "pa tail1 pb vcm in")
+    inner.skip(30)
+    inner.dummy("p", 4, 10, "tail1")
     for side in "BAAB":
-        upper.mos("p", 4, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
-    upper.dummy("p", 4, 10, "tail1")
+        inner.mos("p", 4, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
+    inner.dummy("p", 4, 10, "tail1")
+
+    # gm stage, decision quad about its centre (diodes outside) and buffer beside the second half
+    decision = sheet.row(net, "pa tail1 dx tail2 pb vss dy in za vcm zc qs zm rc zo cg zs vdd q")
+    decision.skip(30)
+    decision.dummy("p", 4, 10, "tail1")
+    for side in "ABBA":
+        decision.mos("p", 4, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
+    decision.dummy("p", 4, 10, "tail1")
+    decision.dummy("p", 1, 2, "tail2")
+    decision.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
+    decision.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
+    decision.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
+    decision.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
+    decision.dummy("p", 1, 2, "tail2")
+    decision.mos("n", 0.5, 1, "tail2", "cg", "dx", "vss")
+    decision.dummy("n", 0.7, 2.8, "vss")
+    decision.mos("n", 0.7, 2.8, "dx", "dx", "qs", "vss")
+    decision.mos("n", 0.7, 2.8, "dy", "dx", "qs", "vss")
+    decision.mos("n", 0.7, 2.8, "dx", "dy", "qs", "vss")
+    decision.mos("n", 0.7, 2.8, "dy", "dy", "qs", "vss")
+    decision.dummy("n", 0.7, 2.8, "vss")
+    decision.mos("n", 0.5, 1, "tail2", "cg", "dy", "vss")
+    decision.mos("p", 0.5, 1, "za", "dx", "zs", "vdd")
+    decision.mos("p", 0.5, 1, "zc", "dy", "zs", "vdd")
+    decision.mos("p", 0.5, 3, "zm", "zm", "vdd", "vdd")
+    decision.mos("p", 0.5, 3, "zo", "zm", "vdd", "vdd")
+    decision.mos("p", 0.5, 0.5, "q", "zo", "vdd", "vdd")
+    decision.mos("n", 0.5, 0.5, "q", "zo", "vss", "vss")
+    decision.mos("n", 0.5, 1, "zo", "zc", "vss", "vss")
+    decision.mos("n", 0.5, 1, "zc", "zc", "vss", "vss")
+    decision.mos("n", 0.5, 3, "zm", "za", "vss", "vss")
+    decision.mos("n", 0.5, 3, "za", "za", "vss", "vss")
+    decision.mos("n", 0.7, 2.8, "rc", "rc", "qs", "vss")
+    decision.mos("n", 1, 2, "qs", "qs", "vss", "vss")
+    decision.mos("n", 0.5, 1, "cg", "cg", "rc", "vss")
 
     # current sources from the 20 nA diode
     sources = sheet.row(net, "vdd ib tail1 tail2 zs")

@@ -43,7 +43,9 @@ Visum isum 0 1.5
 Vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 15.2388u 30.5176u)
 Rclk clk_src clk 2k
 
-.options method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-15 trtol=30 rshunt=1e13
+* 1 fF on every node: without it the time step collapses on the extracted netlist when the
+* rectifier swaps (at p2b, the source of a cascode that has its own well)
+.options method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-15 trtol=30 rshunt=1e13 cshunt=1e-15
 
 .control
 save v(sa) v(cm) v(in) v(vcm) v(q) v(vdd)
