@@ -4,9 +4,9 @@
 .include comparator.spice
 .include rectifier.spice
 
-.subckt channel vdd vss in vcm clk ib_gm ib_cmp ib_rec iout q
-Xchop vdd vss clk in vcm gp gn c cb chopper
-Xgm vdd vss gp gn ib_gm outa outb gm
+.subckt channel vdd vss in vcm clk clkb ib_gm ib_cmp ib_rec iout q
+Xchop vdd vss clk clkb in vcm gp gn oa ob outa outb chopper
+Xgm vdd vss gp gn ib_gm oa ob gm
 Xcmp vdd vss in vcm ib_cmp q comparator
-Xrec vdd vss outa outb q c cb ib_rec iout rectifier
+Xrec vdd vss outa outb q ib_rec iout rectifier
 .ends channel

@@ -1,28 +1,37 @@
-* input chopper of the transconductor and the chop clock buffer
+* input and output chopper of the transconductor
 
-.subckt chopper vdd vss clk in vcm gp gn c cb
+.subckt chopper vdd vss c cb in vcm gp gn oa ob outa outb
 
-* clock buffer, long first stage for edges of some ns
-XMck1p cb clk vdd vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow edge, less crowbar in the next stage
-XMck1n cb clk vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMck2p c cb vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMck2n c cb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* isolation from the comparator's pins
+* The switches reach in and vcm through one resistor segment each, so their channel charge
+* lands on the transconductor's gates and not on the comparator's input, which it would
+* otherwise kick by about 1.5 mV at every edge.
+Xri in ri vss rhigh w=0.5u l=100u
+Xrc vcm rc vss rhigh w=0.5u l=100u
 
 * c low: gp = in, gn = vcm
-XMt1n in cb gp vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, gates draw no DC
-XMt1p in c gp vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt2n vcm cb gn vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt2p vcm c gn vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt1n ri cb gp vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, gates draw no DC
+XMt1p ri c gp vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt2n rc cb gn vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt2p rc c gn vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * c high: gp = vcm, gn = in
-XMt3n in c gn vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt3p in cb gn vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt4n vcm c gp vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt4p vcm cb gp vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt3n ri c gn vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt3p ri cb gn vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt4n rc c gp vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt4p rc cb gp vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output switches, c low: outa = oa, outb = ob; c high: crossed
+XMo1 oa cb outa vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, as the rectifier's pass switches
+XMo2 ob cb outb vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMo3 oa c outb vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMo4 ob c outa vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads
-Xw_c c vss cparasitic c=8f
-Xw_cb cb vss cparasitic c=8f
+Xw_ri ri vss cparasitic c=3f
+Xw_rc rc vss cparasitic c=3f
 Xw_gp gp vss cparasitic c=5f
 Xw_gn gn vss cparasitic c=5f
+Xw_outa outa vss cparasitic c=5f
+Xw_outb outb vss cparasitic c=5f
 .ends chopper

@@ -1,6 +1,6 @@
 * pass-switch rectifier with flip mirror
 
-.subckt rectifier vdd vss outa outb q c cb ib iout
+.subckt rectifier vdd vss outa outb q ib iout
 
 * bias diode, 2 nA a unit
 XMbias1 ib ib vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 units take the 20 nA
@@ -35,29 +35,18 @@ XMflip_in2 fd fd vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4
 XMflip_out1 iout fd vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1 copy
 XMflip_out2 iout fd vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* switch drive, s = q xor c
+* switch drive
 XMinv_p qb q vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
-XMinv_n qb q vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMxq_n q cb x vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ passes q while c is low
-XMxq_p q c x vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMxqb_n qb c x vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ passes qb while c is high
-XMxqb_p qb cb x vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb_p sb x vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ restores the level after the pass gates
-XMsb_n sb x vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs_p s sb vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs_n s sb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMinv_n qb q vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
 
-* pass switches, each node has one switch on s and its twin on sb
-XMsw_bs outb s iout vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, charge cancels with twin
-XMsw_af outa s f vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsw_as outa sb iout vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsw_bf outb sb f vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pass switches, each node has one switch on q and its twin on qb
+XMsw_bs outb q iout vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, charge cancels with twin
+XMsw_af outa q f vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsw_as outa qb iout vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsw_bf outb qb f vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 Xw_f f vss cparasitic c=5f
 Xw_q q vss cparasitic c=5f
-Xw_qb qb vss cparasitic c=3f
-Xw_x x vss cparasitic c=3f
-Xw_s s vss cparasitic c=5f
-Xw_sb sb vss cparasitic c=5f
+Xw_qb qb vss cparasitic c=5f
 .ends rectifier

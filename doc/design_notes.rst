@@ -190,3 +190,46 @@ Duplicate tolerance option
    A reltol given both in the configuration and in each deck made the operating point fail its
    gmin and source stepping, and the transient then started from a wrong state. Fix: the
    tolerances are given once, in the benches.
+
+Channel layout
+--------------
+
+The runs of this section are on the channel drawn by ``layout/channel.py`` and extracted by
+``signoff extract``, with the bench ``tb/channel_delay.sp``.
+
+Trunks at the edge of the channel
+   The first floorplan joined rows through Metal3 trunks in a strip right of every row, so each
+   track ran to the edge of the channel. The comparator's preamplifier and decision nodes then
+   carried 100 to 135 fF of wiring, against the 3 to 5 fF that the schematic estimates, and the
+   delay was 15.3 µs at tt. Fix: each trunk sits at the free slot nearest the middle of its
+   pins, the preamplifier pair is split over two rows (A B B A under B A A B) above its loads,
+   and the gm stage, the decision quad and the buffer share one row beside the pair. pa and dx
+   now carry 23 and 18 fF, and the delay is 4.3 µs at tt (2.24 µs on the schematic).
+
+Adjacent tracks of a differential pair
+   pa and pb ran on neighbouring tracks and coupled by 13 fF, which counts twice for a
+   differential signal. Fix: a supply or bias track lies between pa and pb, dx and dy, and zo and q.
+
+Chop kicks counted as input crossings
+   At every chop edge the pins take a kick of a few ns. Near a zero crossing each kick crossed
+   zero, and the delay measurement read a missed decision of 397 µs. Fix: the bench writes the
+   filter bank's own voltages ahead of the 50 kΩ as its in and vcm columns.
+
+Time step at the cascode's own well
+   With looser tolerances (reltol = 1e-3, trtol = 30) the extracted channel stopped with
+   "Timestep too small" at p2b, the source of a PMOS cascode that has its own well, when the
+   rectifier swapped. The unit's present tolerances (reltol = 1e-4, chgtol = 1e-16, trtol = 10)
+   run every corner.
+
+Rules met on the way
+   The first DRC runs failed the latch-up rules (LU.a, LU.b), so a tie is placed every 24 µm
+   along a row and at the end of every well. Ring contacts overlapped at the corners (CntB),
+   so the vertical sides leave the corners to the horizontal ones. A dummy with L = 0.4 µm put
+   three vias of one net 0.2 µm apart (V1.b), so close pins of one net share a via through a
+   Metal1 bridge. A track with its only pin under its trunk was below the Metal2 area (M2.d),
+   so every track is at least 0.8 µm long.
+
+Estimated wire loads in the drawn schematics (open)
+   LVS refuses the channel's schematic, since the chopper, transconductor, comparator and
+   rectifier hold the kit's ``cparasitic`` wire loads and no layout can match an ideal element.
+   With those lines removed the layout matches, and the planted layout fault is caught.

@@ -242,15 +242,16 @@ class Row:
                            "bulk": net, "nets": (net,)})
         self.x += active[2] + DEVICE_GAP
 
-    def resistors(self, w, l, first, last, count, dummy):
-        """Horizontal rhigh bank in series, first and last on the left, a dummy line above and below."""
-        first, last, dummy = map(self.net, (first, last, dummy))
+    def resistors(self, w, l, lines, dummy):
+        """Horizontal rhigh bank, one (left, right) pair of nets a line from the top, and a dummy line
+        above and below. None on a side joins the line to its neighbour there, which makes a series chain."""
         cell = self.sheet.pcell("rhigh", {"w": f"{w}u", "l": f"{l}u", "b": "0"})
-        height = (count + 2) * RESISTOR_PITCH
-        self.x += 4.5
-        self.items.append({"kind": "r", "cell": cell, "x": self.x, "w": height, "width": l,
-                           "count": count, "nets": (first, last, dummy)})
-        self.x += l + 4.0
+        lines = [tuple(map(self.net, line)) for line in [(dummy, dummy), *lines, (dummy, dummy)]]
+        escapes = sum(net is not None for line in lines[1:] for net in line[:1])
+        self.x += 1.2 * escapes + 1.5
+        self.items.append({"kind": "r", "cell": cell, "x": self.x, "w": len(lines) * RESISTOR_PITCH,
+                           "width": l, "lines": lines})
+        self.x += l + 1.2 * sum(line[1] is not None for line in lines[1:]) + 2.0
 
     def draw(self, base):
         sheet = self.sheet
@@ -320,34 +321,38 @@ class Row:
 
     def draw_resistors(self, item, base):
         sheet = self.sheet
-        cell, x, count = item["cell"], item["x"], item["count"]
-        first, last, dummy = item["nets"]
+        cell, x, lines = item["cell"], item["x"], item["lines"]
         heads = sheet.boxes(cell, METAL1, rotation=3)
         left_head, right_head = heads[0], heads[-1]
-        top_y = base + (count + 1) * RESISTOR_PITCH
+        top_y = base + (len(lines) - 1) * RESISTOR_PITCH
 
         def head_y(line):
             return top_y - line * RESISTOR_PITCH + (left_head[1] + left_head[3]) / 2
 
-        for line in range(count + 2):
+        for line in range(len(lines)):
             sheet.place(cell, x, top_y - line * RESISTOR_PITCH, rotation=3)
-        left_x = x + (left_head[0] + left_head[2]) / 2
-        right_x = x + (right_head[0] + right_head[2]) / 2
+        ends = (x + (left_head[0] + left_head[2]) / 2, x + (right_head[0] + right_head[2]) / 2)
 
-        # series joints alternate between the right and the left heads
-        for segment in range(1, count):
-            head = right_x if segment % 2 else left_x
-            sheet.box(METAL1, head - 0.13, head_y(segment + 1) - 0.2, head + 0.13, head_y(segment) + 0.2)
-        self.stub(left_x, head_y(0) + 0.23, dummy)
-        self.stub(right_x, head_y(0) + 0.23, dummy)
-
-        # the other ends leave sideways and rise outside the bank
-        escapes = ((left_x, -1.2, 1, first), (left_x, -2.4, count, last), (left_x, -3.6, count + 1, dummy),
-                   (right_x, 1.2, count + 1, dummy))
-        for head, offset, line, net in escapes:
-            sheet.box(METAL1, min(head, head + offset) - 0.13, head_y(line) - 0.2,
-                      max(head, head + offset) + 0.13, head_y(line) + 0.2)
-            self.stub(head + offset, head_y(line), net)
+        for side, direction in ((0, -1), (1, 1)):
+            head = ends[side]
+            offset = 0.0
+            line = 0
+            while line < len(lines):
+                net = lines[line][side]
+                if net is None:
+                    # series joint with the next line
+                    sheet.box(METAL1, head - 0.13, head_y(line + 1) - 0.2, head + 0.13, head_y(line) + 0.2)
+                    line += 2
+                    continue
+                if line == 0:
+                    self.stub(head, head_y(0) + 0.23, net)
+                else:
+                    # lower heads leave sideways, each further out, and rise outside the bank
+                    offset += 1.2 * direction
+                    sheet.box(METAL1, min(head, head + offset) - 0.13, head_y(line) - 0.2,
+                              max(head, head + offset) + 0.13, head_y(line) + 0.2)
+                    self.stub(head + offset, head_y(line), net)
+                line += 1
 
     def stub(self, x, y, net):
         if net not in self.tracks:
@@ -364,32 +369,35 @@ class Row:
 
 
 def chopper_nmos(row):
-    """Clock buffer and the NMOS halves of the transmission gates, gp and gn alternating."""
-    row.mos("n", 0.5, 1, "cb", "clk", "vss", "vss")
-    row.mos("n", 0.5, 0.5, "c", "cb", "vss", "vss")
+    """NMOS halves of the input gates, gp and gn alternating, then the output switches."""
     row.dummy("n", 0.5, 0.45, "vss")
-    row.mos("n", 0.5, 0.45, "gp", "cb", "in", "vss")
-    row.mos("n", 0.5, 0.45, "gn", "c", "in", "vss")
-    row.mos("n", 0.5, 0.45, "gp", "c", "vcm", "vss")
-    row.mos("n", 0.5, 0.45, "gn", "cb", "vcm", "vss")
+    row.mos("n", 0.5, 0.45, "gp", "clkb", "ri", "vss")
+    row.mos("n", 0.5, 0.45, "gn", "clk", "ri", "vss")
+    row.mos("n", 0.5, 0.45, "gp", "clk", "rc", "vss")
+    row.mos("n", 0.5, 0.45, "gn", "clkb", "rc", "vss")
+    row.dummy("n", 0.5, 0.45, "vss")
+    row.mos("n", 0.5, 0.45, "outa", "clkb", "oa", "vss")
+    row.mos("n", 0.5, 0.45, "outb", "clk", "oa", "vss")
+    row.mos("n", 0.5, 0.45, "outb", "clkb", "ob", "vss")
+    row.mos("n", 0.5, 0.45, "outa", "clk", "ob", "vss")
     row.dummy("n", 0.5, 0.45, "vss")
 
 
 def chopper_pmos(row):
-    row.mos("p", 0.5, 1, "cb", "clk", "vdd", "vdd")
-    row.mos("p", 0.5, 0.5, "c", "cb", "vdd", "vdd")
     row.dummy("p", 0.5, 0.4, "vdd")
-    row.mos("p", 0.5, 0.4, "gp", "c", "in", "vdd")
-    row.mos("p", 0.5, 0.4, "gn", "cb", "in", "vdd")
-    row.mos("p", 0.5, 0.4, "gp", "cb", "vcm", "vdd")
-    row.mos("p", 0.5, 0.4, "gn", "c", "vcm", "vdd")
+    row.mos("p", 0.5, 0.4, "gp", "clk", "ri", "vdd")
+    row.mos("p", 0.5, 0.4, "gn", "clkb", "ri", "vdd")
+    row.mos("p", 0.5, 0.4, "gp", "clkb", "rc", "vdd")
+    row.mos("p", 0.5, 0.4, "gn", "clk", "rc", "vdd")
     row.dummy("p", 0.5, 0.4, "vdd")
 
 
 def transconductor(sheet, net, gap):
     """Chopped, degenerated PMOS transconductor: rows from the resistor bank up to the tails."""
-    bank = sheet.row(net, "vss s1 s2", gap)
-    bank.resistors(0.5, 100, "s1", "s2", 12, "vss")
+    bank = sheet.row(net, "vss s1 s2 in ri vcm rc", gap)
+    degeneration = [("s1" if segment == 1 else "s2" if segment == 12 else None, None) for segment in range(1, 13)]
+    bank.resistors(0.5, 100, degeneration, "vss")
+    bank.resistors(0.5, 100, [("in", "ri"), ("vcm", "rc")], "vss")
 
     # output mirrors, copy and reference strings interleaved, then the cascodes and the chopper
     mirrors = sheet.row(net, "vss d1 d2 x1 y1 x2 y2")
@@ -399,17 +407,17 @@ def transconductor(sheet, net, gap):
             mirrors.chain("n", 1, 10, drain + side, "d" + side, "vss", 2, "vss")
     mirrors.dummy("n", 1, 10, "vss")
 
-    cascodes = sheet.row(net, "in gp vcm gn vss vcas x1 y1 x2 y2 d1 d2 outa outb clk cb c")
+    cascodes = sheet.row(net, "ri gp rc gn vss vcas x1 y1 x2 y2 d1 d2 oa ob outa outb clk clkb")
     cascodes.chain("n", 0.5, 10, "vcas", "vcas", "vss", 8, "vss")
     cascodes.mos("n", 8, 1, "d1", "vcas", "x1", "vss")
-    cascodes.mos("n", 8, 1, "outb", "vcas", "y1", "vss")
-    cascodes.mos("n", 8, 1, "outa", "vcas", "y2", "vss")
+    cascodes.mos("n", 8, 1, "ob", "vcas", "y1", "vss")
+    cascodes.mos("n", 8, 1, "oa", "vcas", "y2", "vss")
     cascodes.mos("n", 8, 1, "d2", "vcas", "x2", "vss")
     chopper_nmos(cascodes)
 
     # input pair in its two source wells, A A B B B B A A, between the PMOS cascodes
-    pair = sheet.row(net, "in gp vcm gn s1 s2 p1a p1b p2a p2b outa outb d1 d2 vcas vdd clk cb c")
-    pair.mos("p", 5, 1, "outa", "vcas", "p1a", "p1a")
+    pair = sheet.row(net, "ri gp rc gn s1 s2 p1a p1b p2a p2b oa ob d1 d2 vcas vdd clk clkb")
+    pair.mos("p", 5, 1, "oa", "vcas", "p1a", "p1a")
     pair.mos("p", 5, 1, "d1", "vcas", "p1b", "p1b")
     pair.dummy("p", 5, 2, "s1")
     for drain, gate, source in (("p1a", "gp", "s1"), ("p1b", "gp", "s1"),
@@ -417,7 +425,7 @@ def transconductor(sheet, net, gap):
                                 ("p1b", "gp", "s1"), ("p1a", "gp", "s1")):
         pair.mos("p", 5, 2, drain, gate, source, source)
     pair.dummy("p", 5, 2, "s1")
-    pair.mos("p", 5, 1, "outb", "vcas", "p2a", "p2a")
+    pair.mos("p", 5, 1, "ob", "vcas", "p2a", "p2a")
     pair.mos("p", 5, 1, "d2", "vcas", "p2b", "p2b")
     chopper_pmos(pair)
 
@@ -505,8 +513,8 @@ def comparator(sheet, net, gap):
 
 
 def rectifier(sheet, net, gap):
-    """Pass switches, their XOR drive, the flip mirror and the replica of the summing input."""
-    nmos = sheet.row(net, "vss rep vg f fd q qb c cb x sb s outa outb iout", gap)
+    """Pass switches with their drive, the flip mirror and the replica of the summing input."""
+    nmos = sheet.row(net, "vss rep vg f fd q qb outa outb iout", gap)
     nmos.mos("n", 2, 1, "vg", "vg", "rep", "vss")
     for index in range(2):
         nmos.chain("n", 0.5, 10, "rep", "rep", "vss", 2, "vss")
@@ -514,17 +522,12 @@ def rectifier(sheet, net, gap):
         nmos.chain("n", 0.5, 10, "f", "rep", "vss", 2, "vss")
     nmos.mos("n", 2, 1, "fd", "vg", "f", "vss")
     nmos.mos("n", 0.5, 0.45, "qb", "q", "vss", "vss")
-    nmos.mos("n", 0.5, 0.45, "x", "cb", "q", "vss")
-    nmos.mos("n", 0.5, 0.45, "x", "c", "qb", "vss")
-    nmos.mos("n", 0.5, 0.45, "sb", "x", "vss", "vss")
-    nmos.mos("n", 0.5, 0.45, "s", "sb", "vss", "vss")
-    nmos.mos("n", 0.5, 0.45, "outb", "s", "iout", "vss")
-    nmos.mos("n", 0.5, 0.45, "outa", "s", "f", "vss")
-    nmos.mos("n", 0.5, 0.45, "outa", "sb", "iout", "vss")
-    nmos.mos("n", 0.5, 0.45, "outb", "sb", "f", "vss")
-    nmos.tap("p", net("vss"))
+    nmos.mos("n", 0.5, 0.45, "outb", "q", "iout", "vss")
+    nmos.mos("n", 0.5, 0.45, "outa", "q", "f", "vss")
+    nmos.mos("n", 0.5, 0.45, "outa", "qb", "iout", "vss")
+    nmos.mos("n", 0.5, 0.45, "outb", "qb", "f", "vss")
 
-    pmos = sheet.row(net, "vdd ib vg fd iout q qb c cb x sb s")
+    pmos = sheet.row(net, "vdd ib vg fd iout q qb")
     for index in range(10):
         pmos.mos("p", 1, 10, "ib", "ib", "vdd", "vdd")
     pmos.mos("p", 1, 10, "vg", "ib", "vdd", "vdd")
@@ -532,11 +535,6 @@ def rectifier(sheet, net, gap):
         pmos.mos("p", 2, 10, "fd", "fd", "vdd", "vdd")
         pmos.mos("p", 2, 10, "iout", "fd", "vdd", "vdd")
     pmos.mos("p", 0.5, 0.4, "qb", "q", "vdd", "vdd")
-    pmos.mos("p", 0.5, 0.4, "x", "c", "q", "vdd")
-    pmos.mos("p", 0.5, 0.4, "x", "cb", "qb", "vdd")
-    pmos.mos("p", 0.5, 0.4, "sb", "x", "vdd", "vdd")
-    pmos.mos("p", 0.5, 0.4, "s", "sb", "vdd", "vdd")
-    pmos.tap("n", net("vdd"))
 
 
 def local(prefix, ports):
@@ -562,13 +560,13 @@ def build(name, blocks, ports):
 SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 
 build("rectifier",
-      [(rectifier, "rec", {**SUPPLIES, **{port: port for port in ("outa", "outb", "q", "c", "cb", "ib", "iout")}}, False)],
-      ["vdd", "vss", "outa", "outb", "q", "c", "cb", "ib", "iout"])
+      [(rectifier, "rec", {**SUPPLIES, **{port: port for port in ("outa", "outb", "q", "ib", "iout")}}, False)],
+      ["vdd", "vss", "outa", "outb", "q", "ib", "iout"])
 
 build("channel",
-      [(transconductor, "gm", {**SUPPLIES, "ib": "ib_gm", "outa": "outa", "outb": "outb", "clk": "clk", "in": "in",
-                               "vcm": "vcm", "c": "c", "cb": "cb"}, True),
+      [(transconductor, "gm", {**SUPPLIES, "ib": "ib_gm", "outa": "outa", "outb": "outb", "clk": "clk",
+                               "clkb": "clkb", "in": "in", "vcm": "vcm"}, True),
        (comparator, "cmp", {**SUPPLIES, "ib": "ib_cmp", "in": "in", "vcm": "vcm", "q": "q"}, True),
-       (rectifier, "rec", {**SUPPLIES, "ib": "ib_rec", "iout": "iout", "outa": "outa", "outb": "outb", "q": "q",
-                           "c": "c", "cb": "cb"}, False)],
-      ["vdd", "vss", "in", "vcm", "clk", "ib_gm", "ib_cmp", "ib_rec", "iout", "q"])
+       (rectifier, "rec", {**SUPPLIES, "ib": "ib_rec", "iout": "iout", "outa": "outa", "outb": "outb", "q": "q"},
+        False)],
+      ["vdd", "vss", "in", "vcm", "clk", "clkb", "ib_gm", "ib_cmp", "ib_rec", "iout", "q"])

@@ -1,9 +1,10 @@
 jalon-energy channel comparator delay: 10 mV at 875 Hz, the channel alone
 * The input starts at its positive peak, so the operating point finds the comparator decided.
-* Both inputs see the filter bank's 50 kOhm, and vcm has the 20 um MIM that decouples it in the unit.
+* Both inputs see the filter bank's 50 kOhm, and vcm has the 40 um MIM that decouples it in the unit.
 * The biases come from the real bias bank, whose 100 nA reference has its 100 MOhm || 0.5 pF source.
 * iout flows into one summing-mirror input held at vcm, as in the unit, with the other inputs idle at 2 nA.
-* The chop clock is a 32.768 kHz driver with 20 ns edges through 2 kOhm, so its edges couple into the inputs.
+* The chop clocks are the unit's complementary 8.192 kHz phases, drivers that follow vdd with 20 ns edges
+* through 2 kOhm each, so their edges couple into the inputs as they do in the unit.
 * The in and vcm columns are the filter bank's own voltages ahead of the 50 kOhm (sa and cm). At each chop
 * edge the pins take a charge kick of a few ns that crosses zero near a crossing of the signal, and every
 * such kick would count as an input crossing that the comparator missed.
@@ -11,7 +12,7 @@ jalon-energy channel comparator delay: 10 mV at 875 Hz, the channel alone
 .include circuits/sum_mirror.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 in vcm clk ib_gm ib_cmp ib_rec iout q channel
+Xdut vdd 0 in vcm clk clkb ib_gm ib_cmp ib_rec iout q channel
 
 * bias bank, outputs of the other channels returned to vdd
 Iref vdd iref 100n
@@ -31,7 +32,7 @@ Bsa sa 0 v = 1.5 + 0.01*cos(2*pi*875*time)
 Ra sa in 50k
 Vcm cm 0 1.5
 Rcm cm vcm 50k
-Xcvcm vcm 0 cap_cmim w=20u l=20u
+Xcvcm vcm 0 cap_cmim w=40u l=40u
 
 * summing input, its output held at the common mode of the output stage
 Isb vdd s_b 2n
@@ -39,13 +40,14 @@ Isc vdd s_c 2n
 Xsum vdd 0 iout s_b s_c isum ib_sum sum_mirror
 Visum isum 0 1.5
 
-* chop clock
-Vclk clk_src 0 pulse(0 {vdd} 0 20n 20n 15.2388u 30.5176u)
+* chop clocks
+Vtick tick 0 pulse(0 1 0 20n 20n 61.0152u 122.0703u)
+Bclk clk_src 0 v = v(vdd)*v(tick)
+Bclkb clkb_src 0 v = v(vdd)*(1 - v(tick))
 Rclk clk_src clk 2k
+Rclkb clkb_src clkb 2k
 
-* 1 fF on every node: without it the time step collapses on the extracted netlist when the
-* rectifier swaps (at p2b, the source of a cascode that has its own well)
-.options method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-15 trtol=30 rshunt=1e13 cshunt=1e-15
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=10 rshunt=1e13
 
 .control
 save v(sa) v(cm) v(in) v(vcm) v(q) v(vdd)

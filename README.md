@@ -100,6 +100,39 @@ which the sizes were taken), `make bench BENCH=delay CORNER=slow_cold` (one benc
 and `make ci` (tables, then `signoff run` on every configuration in `signoff/`). CI runs
 `.ci/run`, which calls `make test` and `make ci`.
 
+## Channel layout
+
+The channel (chopper, transconductor, comparator and rectifier) is drawn by `layout/channel.py`, a
+KLayout script that places the kit's PCells (nmosHV, pmosHV, rhigh, ntap1, ptap1) in rows. Every
+net of a row has one straight Metal2 track in the channel above it, reached by Metal1 stubs, and
+nets that span rows are joined by Metal3 trunks placed next to their pins. Series strings are
+joined on Metal2 at the device, and the degeneration and isolation resistors form one horizontal
+rhigh bank with a dummy line above and below. Matched groups are interdigitated or
+common-centroid with dummies at both ends: the transconductor's pair (A A B B B B A A over its two
+source wells), its tails (interleaved over two rows about the bias diode) and its output mirrors,
+the comparator's pair (A B B A under B A A B), its decision quad (diodes outside, cross pair
+inside), and the chopper's gates. Substrate rings enclose the transconductor and the comparator.
+
+`make layout` writes `build/layout/channel.gds` and `build/layout/rectifier.gds`, and
+`make layout-png` draws `doc/images/channel_layout.png`. The channel has its own sign-off
+configuration, `signoff/channel.toml`, whose bench `tb/channel_delay.sp` runs the extracted
+channel alone with the bias bank, one summing-mirror input and the unit's chop clocks.
+
+![Channel layout](doc/images/channel_layout.png)
+
+| Figure | Value |
+|---|---|
+| size | 256 × 208 µm (53,200 µm²) |
+| DRC (kit deck) | no violation |
+| wiring capacitance (`channel.wiring_fF`) | 1,795 fF |
+| comparator_delay at tt, slow_cold, fast_hot | 4.31, 3.72 and 4.77 µs (at most 5 µs; 2.24 µs on the schematic at tt) |
+
+LVS refuses the channel's schematic while the blocks carry their estimated wire loads (the kit's
+`cparasitic`), because no layout can match an ideal element. With those lines removed the layout
+matches the schematic (155 devices and 104 nets after parallel devices are merged) and LVS
+catches the planted layout fault `tests/faults/cross_gate_on_drain_track.patch`. Until then the
+channel's run fails lvs and faults, which `signoff/pending` lists.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -107,6 +140,7 @@ and `make ci` (tables, then `signoff run` on every configuration in `signoff/`).
 | `circuits/` | one SPICE subcircuit a block, and the top level `energy_unit.spice` |
 | `tb/` | the whole-unit testbenches that `signoff` runs, and `tb/blocks/` with block testbenches |
 | `tables/` | the gm/ID and delay decks behind `make tables` |
+| `layout/` | the channel's layout script and the script of its picture |
 | `energy/` | Python: simulation runner for the tables, measurements, and the post-processing of each bench |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
