@@ -3,7 +3,7 @@ import os
 
 import pya
 
-OUT = os.environ.get("LAYOUT_OUT", "build/layout")
+OUT = "build/layout"
 
 ACTIV = (1, 0)
 POLY = (5, 0)
@@ -38,7 +38,7 @@ def um(value):
 
 
 class Sheet:
-    """One flat cell: rows of devices, a channel of tracks above each row, trunks on the right."""
+    """One flat cell: rows of devices, a channel of tracks above each row, Metal3 trunks between rows."""
 
     def __init__(self, layout, name):
         self.layout = layout
