@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tones
 CORNER ?= tt
 
-.PHONY: setup tables sim bench test ci clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset
+.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -32,7 +32,7 @@ bench: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-ci: tables
+ci: tables layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -63,6 +63,15 @@ mismatch-offset: setup
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.dc_offset dc_offset doc/results/mismatch_offset.rst \
 		--title "Unit offset and 0 mV pedestal over 30 mismatch samples" \
 		--figures offset_mv,signed_offset_mv,pedestal_mv
+
+# channel layout, drawn with the kit's PCells
+KLAYOUT_KIT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_KIT) klayout -zz -r layout/channel.py
+
+layout-png: layout
+	$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf build
