@@ -27,11 +27,4 @@ XMo2 ob cb outb vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMo3 oa c outb vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMo4 ob c outa vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* estimated wire loads
-Xw_ri ri vss cparasitic c=3f
-Xw_rc rc vss cparasitic c=3f
-Xw_gp gp vss cparasitic c=5f
-Xw_gn gn vss cparasitic c=5f
-Xw_outa outa vss cparasitic c=5f
-Xw_outb outb vss cparasitic c=5f
 .ends chopper

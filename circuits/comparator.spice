@@ -93,27 +93,75 @@ XNquadref rc rc qs vss sg13_hv_nmos w=0.7u l=2.8u as=0.238p ad=0.238p ps=2.08u p
 XNclampx tail2 cg dx vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ off at balance, holds the low node up
 XNclampy tail2 cg dy vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* buffer, differential to rail-to-rail
-XPtail3_1 zs ib vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ buffer tail, 2 units, no slewing
-XPtail3_2 zs ib vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPza za dx zs vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small gates on the decision nodes
-XPzc zc dy zs vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNza za za vss vss sg13_hv_nmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, two mirrors in series
-XNzm zm za vss vss sg13_hv_nmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNzc zc zc vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short, its DIBL matches the two mirrors
-XNzo zo zc vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPzm zm zm vdd vdd sg13_hv_pmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ second of the long mirrors
-XPzo zo zm vdd vdd sg13_hv_pmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* self-biased buffer, both tails gated by its own bias zb
+XPbtail_1 zp zb Pbtail_1 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 20 units in series, 62 nA at tt
+XPbtail_2 Pbtail_1 zb Pbtail_2 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_3 Pbtail_2 zb Pbtail_3 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_4 Pbtail_3 zb Pbtail_4 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_5 Pbtail_4 zb Pbtail_5 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_6 Pbtail_5 zb Pbtail_6 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_7 Pbtail_6 zb Pbtail_7 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_8 Pbtail_7 zb Pbtail_8 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_9 Pbtail_8 zb Pbtail_9 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_10 Pbtail_9 zb Pbtail_10 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_11 Pbtail_10 zb Pbtail_11 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_12 Pbtail_11 zb Pbtail_12 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_13 Pbtail_12 zb Pbtail_13 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_14 Pbtail_13 zb Pbtail_14 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_15 Pbtail_14 zb Pbtail_15 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_16 Pbtail_15 zb Pbtail_16 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_17 Pbtail_16 zb Pbtail_17 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_18 Pbtail_17 zb Pbtail_18 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_19 Pbtail_18 zb Pbtail_19 vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbtail_20 Pbtail_19 zb vdd vdd sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_1 zn zb Nbtail_1 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same count as the PMOS tail, so zb sits near mid-supply
+XNbtail_2 Nbtail_1 zb Nbtail_2 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_3 Nbtail_2 zb Nbtail_3 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_4 Nbtail_3 zb Nbtail_4 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_5 Nbtail_4 zb Nbtail_5 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_6 Nbtail_5 zb Nbtail_6 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_7 Nbtail_6 zb Nbtail_7 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_8 Nbtail_7 zb Nbtail_8 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_9 Nbtail_8 zb Nbtail_9 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_10 Nbtail_9 zb Nbtail_10 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_11 Nbtail_10 zb Nbtail_11 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_12 Nbtail_11 zb Nbtail_12 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_13 Nbtail_12 zb Nbtail_13 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_14 Nbtail_13 zb Nbtail_14 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_15 Nbtail_14 zb Nbtail_15 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_16 Nbtail_15 zb Nbtail_16 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_17 Nbtail_16 zb Nbtail_17 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_18 Nbtail_17 zb Nbtail_18 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_19 Nbtail_18 zb Nbtail_19 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNbtail_20 Nbtail_19 zb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPbx zb dx zp vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum gates on the decision nodes
+XNbx zb dx zn vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPby zo dy zp vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNby zo dy zn vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* level shift to full swing
+* zo only swings between zn and zp (0.3 to 2.5 V), and at fast_hot its low level is above
+* an NMOS threshold. The follower drops zo by one Vgs, so the switch is off at the low level
+* and trips near the middle of the swing.
+XNfollow vdd zo zf vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, it is the only load on zo
+XNfsink zf fb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 nA
+XNswitch zr zf vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPrload_1 zr zl vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 units, 40 nA, sets the rise of zr
+XPrload_2 zr zl vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPrload_3 zr zl vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPrload_4 zr zl vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* biases of the level shift
+* Every device whose drain swings rail to rail is biased from its own diode (fb, zl). A unit
+* on ib or pl would kick the preamplifier's bias, and so its input, by up to 0.4 mV.
+XPfbias fb ib vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one bias unit, 20 nA
+XNfbias_1 fb fb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2 units, 10 nA a unit
+XNfbias_2 fb fb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNlbias zl fb vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 10 nA into the load diode
+XPlbias zl zl vdd vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output inverter
-XPq q zo vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
-XNq q zo vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPq q zr vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
+XNq q zr vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* estimated wire loads
-Xw_pa pa vss cparasitic c=5f
-Xw_pb pb vss cparasitic c=5f
-Xw_dx dx vss cparasitic c=3f
-Xw_dy dy vss cparasitic c=3f
-Xw_zo zo vss cparasitic c=3f
-Xw_q q vss cparasitic c=5f
 .ends comparator

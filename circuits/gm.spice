@@ -99,9 +99,4 @@ XMk1o outb vcas y1 vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.
 XMk2 d2 vcas x2 vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMk2o outa vcas y2 vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* wire loads
-Xw_outa outa vss cparasitic c=10f
-Xw_outb outb vss cparasitic c=10f
-Xw_s1 s1 vss cparasitic c=5f
-Xw_s2 s2 vss cparasitic c=5f
 .ends gm

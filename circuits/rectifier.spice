@@ -45,8 +45,4 @@ XMsw_af outa q f vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1
 XMsw_as outa qb iout vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMsw_bf outb qb f vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads
-Xw_f f vss cparasitic c=5f
-Xw_q q vss cparasitic c=5f
-Xw_qb qb vss cparasitic c=5f
 .ends rectifier
