@@ -75,7 +75,7 @@ def transfer(folder):
     record = measure.read_wrdata(folder / "transfer.dat", ["vout", "vcm"])
     t, out = record["time"], record["vout"] - record["vcm"]
     period = 1 / CARRIER
-    means = [measure.window_mean(t, out, (3 * k + 1) * period, (3 * k + 3) * period)
+    means = [measure.window_mean(t, out, (2 * k + 1) * period, (2 * k + 2) * period)
              for k in range(len(TRANSFER_AMPLITUDES))]
     inputs = [CHANNELS * 2 * amplitude / math.pi for amplitude in TRANSFER_AMPLITUDES]
     gain, error, intercept = measure.proportional_fit(inputs, means)

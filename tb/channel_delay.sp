@@ -47,7 +47,7 @@ Bclkb clkb_src 0 v = v(vdd)*(1 - v(tick))
 Rclk clk_src clk 2k
 Rclkb clkb_src clkb 2k
 
-.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=10 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 trtol=10 rshunt=1e13
 
 .control
 save v(sa) v(cm) v(in) v(vcm) v(q) v(vdd)

@@ -142,8 +142,8 @@ def test_startup_with_a_dead_buffer_fails(tmp_path):
 
 def test_transfer_catches_a_low_gain_at_small_signal(tmp_path):
     period = 1 / post.CARRIER
-    t = np.linspace(0, 15 * period, 150001)
-    amplitude = np.array(post.TRANSFER_AMPLITUDES)[np.minimum((t / (3 * period)).astype(int), 4)]
+    t = np.linspace(0, 10 * period, 100001)
+    amplitude = np.array(post.TRANSFER_AMPLITUDES)[np.minimum((t / (2 * period)).astype(int), 4)]
     gain = np.where(amplitude < 0.015, 0.9, 1.0)
     out = 1.5 + 3 * gain * amplitude * np.abs(np.sin(2 * math.pi * post.CARRIER * t))
     write(tmp_path / "transfer.dat", t, out, np.full_like(t, 1.5))
