@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= tones
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 
 .PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset
 
@@ -47,19 +48,19 @@ crossings: setup
 MISMATCH = signoff/long/mismatch.toml
 
 mismatch-asymmetry: setup
-	$(SIGNOFF) sim $(MISMATCH) asymmetry --corner tt --samples 30
+	$(SIGNOFF) sim $(MISMATCH) asymmetry --corner tt --samples 30 -j $(JOBS)
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.asymmetry asymmetry doc/results/mismatch_asymmetry.rst \
 		--title "Asymmetry over 30 mismatch samples" \
 		--figures asymmetry_pct,asymmetry_3_periods_pct,asymmetry_worst_period_pct,sf_step_mv
 
 mismatch-transfer: setup
-	$(SIGNOFF) sim $(MISMATCH) transfer --corner tt --samples 10
+	$(SIGNOFF) sim $(MISMATCH) transfer --corner tt --samples 10 -j $(JOBS)
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.transfer transfer doc/results/mismatch_transfer.rst \
 		--title "Transfer over 10 mismatch samples" \
 		--figures error_pct,error_10mv_pct,gain,intercept_mv
 
 mismatch-offset: setup
-	$(SIGNOFF) sim $(MISMATCH) dc_offset --corner tt --samples 30
+	$(SIGNOFF) sim $(MISMATCH) dc_offset --corner tt --samples 30 -j $(JOBS)
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.dc_offset dc_offset doc/results/mismatch_offset.rst \
 		--title "Unit offset and 0 mV pedestal over 30 mismatch samples" \
 		--figures offset_mv,signed_offset_mv,pedestal_mv
