@@ -71,7 +71,7 @@ class Sheet:
         self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, um(x), um(y))))
 
     def row(self, net, tracks, gap=ROW_GAP, pitch=TRACK_PITCH):
-        row = Row(self, net, [net(name) for name in tracks.split()], gap)
+        row = Row(self, net, [[net(name) for name in lane.split("/")] for lane in tracks.split()], gap)
         row.pitch = pitch
         self.rows.append(row)
         return row
@@ -133,6 +133,7 @@ class Sheet:
             trunk_x[net] = x
 
         for row in self.rows:
+            spans_on_lane = {}
             for net, track_y in row.track_y.items():
                 xs = [pin["x"] for pin in row.pins if pin["net"] == net]
                 if net in trunk_x:
@@ -141,6 +142,10 @@ class Sheet:
                 if len(xs) < 2:
                     raise ValueError(f"net {net} has one pin in its channel and no trunk")
                 right = max(max(xs), min(xs) + 0.4)
+                for left_other, right_other, other in spans_on_lane.get(track_y, []):
+                    if min(xs) - 1.0 < right_other and right + 1.0 > left_other:
+                        raise ValueError(f"nets {net} and {other} overlap on one track")
+                spans_on_lane.setdefault(track_y, []).append((min(xs), right, net))
                 self.box(METAL2, min(xs) - 0.2, track_y - TRACK_WIDTH / 2, right + 0.2, track_y + TRACK_WIDTH / 2)
         for net, x in trunk_x.items():
             low, high, _ = spans[net]
@@ -260,8 +265,9 @@ class Row:
         top = base + max(item["w"] for item in self.items)
         contact = top + CONTACT_RISE
         first_track = contact + 0.16 + 0.7
-        for index, net in enumerate(self.tracks):
-            self.track_y[net] = first_track + index * self.pitch
+        for index, lane in enumerate(self.tracks):
+            for net in lane:
+                self.track_y[net] = first_track + index * self.pitch
         self.end = first_track + len(self.tracks) * self.pitch
 
         previous = None
@@ -355,7 +361,7 @@ class Row:
                 line += 1
 
     def stub(self, x, y, net):
-        if net not in self.tracks:
+        if net not in self.track_y:
             raise ValueError(f"net {net} has no track in its row")
         track = self.track_y[net]
         self.sheet.box(METAL1, x - 0.08, y, x + 0.08, track)
@@ -444,8 +450,8 @@ def comparator(sheet, net, gap):
     lift = sheet.row(net, "vss pl", gap)
     lift.chain("n", 2, 10, "pl", "pl", "vss", 16, "vss")
 
-    # preamplifier loads, pa side left and pb side right of the middle, floor references last
-    loads = sheet.row(net, "pa vss pb pl fg fr tail1")
+    # preamplifier loads, pa side left and pb side right of the middle, floor references, level shift bias
+    loads = sheet.row(net, "pa vss pb pl fg fr tail1 fb zl")
     loads.chain("n", 2, 10, "pa", "pl", "vss", 4, "vss")
     loads.mos("n", 1, 5, "pa", "pa", "pl", "vss")
     loads.mos("n", 1, 1, "tail1", "fg", "pa", "vss")
@@ -456,6 +462,10 @@ def comparator(sheet, net, gap):
         loads.mos("n", 1, 5, "fr", "fr", "pl", "vss")
     for index in range(4):
         loads.mos("n", 1, 1, "fg", "fg", "fr", "vss")
+    loads.dummy("n", 0.5, 10, "vss")
+    for drain in ("fb", "zl", "fb"):
+        loads.mos("n", 0.5, 10, drain, "fb", "vss", "vss")
+    loads.dummy("n", 0.5, 10, "vss")
 
     # preamplifier pair over two rows, B A A B under A B B A
     inner = sheet.row(net, "pa tail1 pb vcm in")
@@ -466,7 +476,7 @@ def comparator(sheet, net, gap):
     inner.dummy("p", 4, 10, "tail1")
 
     # gm stage, decision quad about its centre (diodes outside) and buffer beside the second half
-    decision = sheet.row(net, "pa tail1 dx tail2 pb vss dy in za vcm zc qs zm rc zo cg zs vdd q")
+    decision = sheet.row(net, "pa/zr tail1/zf dx tail2 pb/zo vss dy in/q vcm qs rc cg zp zb zn fb zl vdd")
     decision.skip(30)
     decision.dummy("p", 4, 10, "tail1")
     for side in "ABBA":
@@ -486,30 +496,49 @@ def comparator(sheet, net, gap):
     decision.mos("n", 0.7, 2.8, "dy", "dy", "qs", "vss")
     decision.dummy("n", 0.7, 2.8, "vss")
     decision.mos("n", 0.5, 1, "tail2", "cg", "dy", "vss")
-    decision.mos("p", 0.5, 1, "za", "dx", "zs", "vdd")
-    decision.mos("p", 0.5, 1, "zc", "dy", "zs", "vdd")
-    decision.mos("p", 0.5, 3, "zm", "zm", "vdd", "vdd")
-    decision.mos("p", 0.5, 3, "zo", "zm", "vdd", "vdd")
-    decision.mos("p", 0.5, 0.5, "q", "zo", "vdd", "vdd")
-    decision.mos("n", 0.5, 0.5, "q", "zo", "vss", "vss")
-    decision.mos("n", 0.5, 1, "zo", "zc", "vss", "vss")
-    decision.mos("n", 0.5, 1, "zc", "zc", "vss", "vss")
-    decision.mos("n", 0.5, 3, "zm", "za", "vss", "vss")
-    decision.mos("n", 0.5, 3, "za", "za", "vss", "vss")
+
+    # buffer input pairs next to the quad, then the follower, switch and inverter
+    decision.dummy("p", 0.5, 0.5, "vdd")
+    decision.mos("p", 0.5, 0.5, "zb", "dx", "zp", "vdd")
+    decision.mos("p", 0.5, 0.5, "zo", "dy", "zp", "vdd")
+    decision.dummy("p", 0.5, 0.5, "vdd")
+    decision.dummy("n", 0.5, 0.5, "vss")
+    decision.mos("n", 0.5, 0.5, "zo", "dy", "zn", "vss")
+    decision.mos("n", 0.5, 0.5, "zb", "dx", "zn", "vss")
+    decision.dummy("n", 0.5, 0.5, "vss")
+    decision.mos("n", 0.5, 10, "zf", "fb", "vss", "vss")
+    decision.mos("n", 0.5, 1, "vdd", "zo", "zf", "vss")
+    decision.mos("n", 0.5, 1, "zr", "zf", "vss", "vss")
+    decision.mos("n", 0.5, 0.5, "q", "zr", "vss", "vss")
+    decision.mos("p", 0.5, 0.5, "q", "zr", "vdd", "vdd")
+
+    # The four load units of zr are drawn as one 4 um device, which LVS merges with
+    # the schematic's parallel units. Four separate 10 um gates would put some 50 um
+    # of track on zr, whose rise at 40 nA sets the slower output edge.
+    decision.mos("p", 4, 10, "zr", "zl", "vdd", "vdd")
     decision.mos("n", 0.7, 2.8, "rc", "rc", "qs", "vss")
     decision.mos("n", 1, 2, "qs", "qs", "vss", "vss")
     decision.mos("n", 0.5, 1, "cg", "cg", "rc", "vss")
 
-    # current sources from the 20 nA diode
-    sources = sheet.row(net, "vdd ib tail1 tail2 zs")
+    # current sources from the 20 nA diode, then the diode of the switch load
+    sources = sheet.row(net, "vdd ib tail1 tail2 fb zl")
     sources.dummy("p", 1, 10, "vdd")
-    for drain in ("tail1", "tail1", "tail2", "tail1", "ib", "tail1", "tail2", "tail1", "tail2", "zs", "zs"):
+    for drain in ("tail1", "tail1", "tail2", "tail1", "ib", "tail1", "tail2", "tail1", "tail2", "fb"):
         sources.mos("p", 1, 10, drain, "ib", "vdd", "vdd")
+    sources.dummy("p", 1, 10, "vdd")
+    sources.mos("p", 1, 10, "zl", "zl", "vdd", "vdd")
     sources.dummy("p", 1, 10, "vdd")
 
     clamps = sheet.row(net, "vdd ib fg cg")
     clamps.chain("p", 1, 10, "fg", "ib", "vdd", 4, "vdd")
     clamps.chain("p", 1, 10, "cg", "ib", "vdd", 8, "vdd")
+
+    # buffer tails, 20 units in series each
+    sinks = sheet.row(net, "vss zb zn")
+    sinks.chain("n", 0.5, 10, "zn", "zb", "vss", 20, "vss")
+
+    feeds = sheet.row(net, "vdd zb zp")
+    feeds.chain("p", 0.5, 10, "zp", "zb", "vdd", 20, "vdd")
 
 
 def rectifier(sheet, net, gap):
