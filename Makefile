@@ -23,11 +23,11 @@ tables: setup
 	$(PYTHON) -m energy.tables
 
 # the main job: the three-tone bench of the whole unit at the typical corner
-sim: setup
+sim: setup layout
 	$(SIGNOFF) sim signoff/energy.toml tones --corner tt
 
 # any one bench at one corner, e.g. make bench BENCH=delay CORNER=slow_cold
-bench: setup
+bench: setup layout
 	$(SIGNOFF) sim signoff/energy.toml $(BENCH) --corner $(CORNER)
 
 test: setup
@@ -68,7 +68,7 @@ mismatch-offset: setup
 # channel layout, drawn with the kit's PCells
 KLAYOUT_KIT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout:
+layout: setup
 	$(KLAYOUT_KIT) klayout -zz -r layout/channel.py
 
 layout-png: layout

@@ -58,16 +58,30 @@ Simulation cost of the chop edges
    smooth clock without breakpoints changed nothing. Fix, in steps: the chopper takes
    complementary phases clk and clkb from the chip's clock generator, so that no inverter switches
    inside the unit; the demodulation is done by four output switches on the transconductor
-   instead of an XOR in the rectifier's drive; the clock is 8.192 kHz; and the charge tolerance is
-   1e-16 C with trtol = 10. The asymmetry bench then takes about 47 CPU s per simulated ms at tt
-   under mismatch.
+   instead of an XOR in the rectifier's drive; the clock is 8.192 kHz; and trtol = 10. The
+   tones bench still took about 1,650 CPU s at tt on the schematic.
+
+Simulation cost of the extracted channel
+   The extracted channel adds about 700 capacitors, many of them between nets, so each chop edge
+   disturbs more nodes: a 0.5 ms run took 56 CPU s against 38 s on the schematic, and the delay
+   bench 495 s against 188 s. In a first CI run on a loaded machine the asymmetry runs exceeded
+   their 30-minute limit, and the whole run was heading for about 100 minutes. Fix: the chop
+   clock is halved to 4.096 kHz, which about halves the cost of the edges, and the benches' time
+   limits are set well above their CPU times. The residual of the chopped error in one 875 Hz
+   half cycle grows to at most 21 % of d (from 11 %). The longest run still misses the
+   10 CPU-minute target.
 
 Timestep too small at comparator decisions
    A charge tolerance of 1e-15 C, or reltol = 1e-3, stopped the whole unit at comparator decisions:
    at the +20 to −20 mV step of dc_offset.sp where all three comparators flip together, and at the
    zero crossings of two of four mismatch seeds of asymmetry.sp. trtol = 30 stopped it at a clock
-   edge. Decoupling iref and the comparator's bias gate with MIM capacitors did not help. Fix:
-   chgtol = 1e-16 with trtol = 10, which ran both cases.
+   edge. Decoupling iref and the comparator's bias gate with MIM capacitors did not help.
+   chgtol = 1e-16 with trtol = 10 ran both cases with the first comparator, but the new
+   comparator's decision stopped the delay bench at 3.14 ms at tt. Fix: chgtol = 1e-17 with
+   trtol = 10 (1.98 µs at tt on the schematic, 326 CPU s). The schematic delay bench at
+   slow_cold still stopped at a zero crossing at 2.0 ms with these tolerances, and so did the
+   comparator variant with longer buffer tails. The CI run, on the extracted channel, is the
+   check of record.
 
 Kick on the comparator inputs
    The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
@@ -97,13 +111,14 @@ Comparator
 ----------
 
 Self-biased buffer
-   A Bazes (complementary self-biased) buffer driven by the decision nodes sat with its NMOS half
-   off, because the decision nodes were at 0 to 0.65 V. With the decision circuit lifted to about
-   1 V the Bazes core worked at all three corners (81 nA), but its high output level is only
-   about 2.2 V, so a plain inverter behind it draws 5 µA at tt and 14 µA at fast_hot, and a
-   starved or long inverter made the delay 11 to 12 µs. Fix kept for now: a PMOS-input
-   differential buffer fed from the comparator's own 20 nA bias. This departs from the
-   specification's self-biased buffer and stays on the pending list.
+   A Bazes buffer driven by the decision nodes sat with its NMOS half off while the decision
+   nodes were at 0 to 0.65 V, and with the decision circuit lifted to about 1 V its high level was
+   only about 2.2 V, so a plain inverter behind it drew 5 to 14 µA, and a starved inverter made
+   the delay 11 to 12 µs. For a while a bias-fed PMOS buffer stood in. Fix kept: both tails of the
+   self-biased buffer are long strings of 20 units driven from its own output, so it sets its
+   own current (about 60 nA at tt). Its output swings only between the tails (about 0.3 to
+   2.5 V), so a follower with a 10 nA sink drops it by one Vgs onto a switch with a 40 nA load,
+   whose output drives the inverter rail to rail.
 
 Slow preamplifier
    Long diode loads (eight 10 µm units in series) gave a gain of only 4.5 with about 120 fF a
@@ -148,15 +163,13 @@ Latch under mismatch
 Buffer slewing
    A 20 nA buffer tail slewed its output for about 1 µs. Fix: 40 nA tail.
 
-Current at an exactly balanced input (open)
-   The clamps leave the decision circuit a high-gain amplifier rather than a latch, so with its
-   input exactly at zero the comparator settles at balance. The buffer output then sits at
-   1.17 V, q at 2.86 V, and the output inverter draws 23.7 µA at tt (18.6 µA at slow_cold,
-   31.4 µA at fast_hot), against 277 nA away from balance. The start-up bench shows it as about
-   50 µA of supply with channels b and c held at exactly zero. Starving the output inverter from
-   five bias units (100 nA) bounded this to 0.38 µA, but added about 0.9 µs of delay and made
-   the whole unit stop with "Timestep too small" at the first crossing at slow_cold, so it was
-   not kept. The item stays on the pending list.
+Current at an exactly balanced input
+   With its input exactly at zero the first comparator settled at balance, and its output
+   inverter drew 23.7 µA at tt (31.4 µA at fast_hot), which the start-up bench showed as about
+   50 µA of supply with channels b and c held at exactly zero. Fix: the level-shifting switch and
+   its 40 nA load bound the current of the stage at balance. startup.sp at tt now reads 2.79 µA of
+   supply with b and c at exactly zero, and tones.sp reads 9.35 µW at tt including a quiet
+   interval with every input at the common mode (schematic).
 
 IV converter
 ------------
@@ -271,8 +284,8 @@ Chop kicks counted as input crossings
 Time step at the cascode's own well
    With looser tolerances (reltol = 1e-3, trtol = 30) the extracted channel stopped with
    "Timestep too small" at p2b, the source of a PMOS cascode that has its own well, when the
-   rectifier swapped. The unit's present tolerances (reltol = 1e-4, chgtol = 1e-16, trtol = 10)
-   run every corner.
+   rectifier swapped. The present tolerances (reltol = 1e-4, chgtol = 1e-17, trtol = 10) run
+   every corner.
 
 Rules met on the way
    The first DRC runs failed the latch-up rules (LU.a, LU.b), so a tie is placed every 24 µm
@@ -282,7 +295,21 @@ Rules met on the way
    Metal1 bridge. A track with its only pin under its trunk was below the Metal2 area (M2.d),
    so every track is at least 0.8 µm long.
 
-Estimated wire loads in the drawn schematics (open)
-   LVS refuses the channel's schematic, since the chopper, transconductor, comparator and
-   rectifier hold the kit's ``cparasitic`` wire loads and no layout can match an ideal element.
-   With those lines removed the layout matches, and the planted layout fault is caught.
+Estimated wire loads in the drawn schematics
+   LVS refused the channel's schematic while the chopper, transconductor, comparator and
+   rectifier held the kit's ``cparasitic`` wire loads, because no layout can match an ideal
+   element. Fix: a drawn block loses its estimated wire loads, and the unit's benches simulate the
+   extracted channel instead. LVS then matches, and the planted layout fault is caught.
+
+Slow level shifter after extraction
+   The first drawing of the new comparator buffer gave 5.55, 4.84 and 6.28 µs at tt, slow_cold and
+   fast_hot. The shifter's four 40 nA load units sat in another row, reached by a trunk and a
+   52 µm track, and zr carried 23 fF of wiring. Fix: the load is drawn as one 4 µm wide device
+   beside the inverter, and zr, zf and zo share the lowest tracks with nets whose spans do not
+   overlap. zr now carries 5.2 fF and the delay is 4.10, 3.53 and 4.81 µs.
+
+Time step at the rectifier's F node
+   Moving dy to a track with no neighbours cut the delay to 3.23 µs at tt, but the slow_cold
+   transient then stopped with "Timestep too small" at the rectifier's F node at an input
+   crossing, twice. The drawing was taken back to the passing one, so fast_hot keeps only about
+   4 % of delay margin.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who worked
 concrete cases through it by hand. A second reading of the plan added the cases R1 and R2. Each
 finding below keeps its failing case, the fix that went into the design, and the run that covers
-it, with the result of that run. Results are from the schematic (no layout exists yet), from one run of .ci/run, and name
-their bench and corner. Runs that were not made are said so.
+it, with the result of that run. Results name their bench, corner and netlist (schematic, or
+the extracted channel in the whole unit). Runs that were not made are said so.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +84,120 @@ their bench and corner. Runs that were not made are said so.
        level in each, and the later time is reported. A run where q never settles fails the
        measurement.
      - startup.sp at tt: q correct at both polarities, 4.1 µs (+20 mV) and 4.0 µs (−20 mV). tests/test_post.py::test_startup_with_a_dead_buffer_fails passes.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and benches, and its mismatch was measured with fixed
+seeds. The findings R3 to R8 came out of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R3
+     - Each transconductor output is the difference of two 75 nA standing currents, and the NMOS
+       output mirrors matched to about 5 %. The difference d of the two outputs adds to one half
+       cycle and subtracts from the other: 0.95 to 9.6 % of asymmetry over 8 seeds (limit 1.5 %),
+       and with a comparator held on one side a 0 mV pedestal of −12 to +60 mV.
+     - blocks asymmetry_mismatch
+     - The transconductor is chopped from complementary 4.096 kHz clocks (clk, clkb): four
+       transmission gates swap its gates between in and vcm, and four switches swap its outputs
+       back, so d and the transconductor's offset alternate for every input, DC and quiet
+       included. The output mirrors are strong-inversion strings of 1/10 µm units, which cut the
+       input-referred error from about 11 to about 4.5 mV sigma (gm_dc.sp, 8 seeds).
+     - asymmetry.sp with channel a alone, mismatch seeds of the schematic at tt with an
+       8.192 kHz clock and the first comparator: 0.16 and 0.027 % (worst single period 0.51 and
+       0.12 %); two more seeds stopped at a decision under looser tolerances. The 10-sample row asymmetry_mismatch in
+       CI and the 30-seed target: see the README.
+   * - R4
+     - A chop clock taken from q races its flip-flop on a slow q edge, slips its phase on chatter,
+       and leaves DC and quiet inputs unchopped.
+     - blocks the chopping remedy if taken from q
+     - Not taken: the clock is independent of q, so there is no flip-flop, and DC and quiet inputs
+       are chopped too.
+     - Not applicable. The single-period and 3-period figures of asymmetry.sp are printed.
+   * - R5
+     - The DC gain was taken from all three inputs at once, so channel b's gain cancelled exactly
+       and a dead channel b passed the function figure.
+     - a dead channel passes function
+     - Each channel gets its own ±100 mV step, and the function figure is the larger of the
+       tones' error and the largest departure of one channel's gain from the mean gain.
+     - tones.sp at tt on patched copies (tests/cases): dead channel b 100.0 %, halved channel a
+       40.0 %, against 0.051 % unpatched. The crossed channel c stopped with "Timestep too small"
+       at the tones' start and gave no figure. tests/test_post.py covers all nine cases.
+   * - R6
+     - With its input exactly at zero the comparator settled at balance and its output inverter
+       drew 23.7 µA at tt.
+     - risks power with a quiet input
+     - The comparator's output stage is bounded at balance (self-biased buffer, follower and
+       switch), and the power figure is the larger of the tones' mean and a quiet interval with
+       every input exactly at the common mode.
+     - tones.sp at tt on the schematic: 9.35 µW with the quiet interval (234 µW with the old
+       comparator). startup.sp at tt with b and c at exactly zero: 2.79 µA of supply (48.5 µA
+       before).
+   * - R7
+     - The comparator's output buffer was a bias-fed PMOS stage, not the self-biased buffer.
+     - the specification's buffer and its start-up row are not shown
+     - A self-biased (Bazes type) buffer whose tails are driven from its own output, followed by a
+       level-shifting follower, a switch and an inverter.
+     - startup.sp at tt: 2.51 µs at both polarities. The dead-loop patch
+       (tests/cases/startup_dead_loop.patch): see the design notes.
+   * - R8
+     - The IV OTA's load mirror gave about 1.5 mV sigma of output offset, 7.6 % of the 10 mV point.
+     - transfer in production
+     - Two-deep load mirror (3° of phase margin).
+     - iv_dc.sp at tt over 16 seeds: 1.48 to 1.24 mV sigma. Still open: about 6 % of the 10 mV
+       point at one sigma. The pair now dominates.
+
+Review of the chopping plan
+---------------------------
+
+The chopping plan was reviewed by hand, with small simulations of the kit's devices, by a
+reviewer who saw only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - C1
+     - At an exactly balanced input, any inverter behind q that sits mid-supply draws tens of µA,
+       and the quiet power budget leaves about 0.58 µA a channel.
+     - blocks power
+     - The comparator's output stage is bounded (R6), and the XOR with its extra inverters was
+       dropped: the demodulation is done by switches on the transconductor's outputs.
+     - tones.sp at tt: 9.35 µW including the quiet interval.
+   * - C2
+     - Chopping makes every transient several times more expensive, and the 10 CPU-minute target
+       for the longest run had no estimate.
+     - risks the CPU target and CI's time
+     - Measured and recorded: see the design notes (Simulation cost of the chop edges) and the
+       README's CPU table. The 10-minute target is missed.
+     - tones.sp at tt on the schematic: 1,649 CPU s.
+   * - C3
+     - The chop-edge charge budget left out the pass switches' channel charge and the overlap of
+       s and sb.
+     - risks transfer at 10 mV
+     - The demodulation moved to output switches driven straight from clk and clkb, without an
+       inverter between the phases.
+     - transfer.sp at tt: 0.70 %, worst at 10 mV.
+   * - C4
+     - The plan's resistor values did not match the kit (0.5/100 µm rhigh is 324 kΩ, not 660 kΩ).
+     - minor
+     - The figures are taken from the benches, not the plan.
+     - gm_dc.sp prints R_eff at each corner (8.95 MΩ at tt).
+   * - C5
+     - No row exercises the chopping of channels b and c.
+     - minor
+     - The chopper block bench fails for a chopper that does not swap, or swaps one side only.
+     - tb/blocks/chopper_tran.sp at every crossing (doc/results/crossings.rst).

@@ -10,12 +10,12 @@ import numpy as np
 from energy import measure
 
 CARRIER = 875.0
-CHOP = 8192.0
+CHOP = 4096.0
 TONES = ((0.15, 375.0), (0.10, 625.0), (0.05, 875.0))
-TONES_START = 1.55e-3
+TONES_START = 2.5e-3
 STEP = 0.1
-STEP_LENGTH = 0.2e-3
-QUIET = (1.3e-3, 1.3e-3 + 2 / CHOP)
+STEP_LENGTH = 0.35e-3
+QUIET = (2.25e-3, 2.25e-3 + 1 / CHOP)
 TRANSFER_AMPLITUDES = (0.01, 0.02, 0.05, 0.10, 0.15)
 CHANNELS = 3
 

@@ -3,7 +3,7 @@ jalon-energy channel comparator delay: 10 mV at 875 Hz, the channel alone
 * Both inputs see the filter bank's 50 kOhm, and vcm has the 40 um MIM that decouples it in the unit.
 * The biases come from the real bias bank, whose 100 nA reference has its 100 MOhm || 0.5 pF source.
 * iout flows into one summing-mirror input held at vcm, as in the unit, with the other inputs idle at 2 nA.
-* The chop clocks are the unit's complementary 8.192 kHz phases, drivers that follow vdd with 20 ns edges
+* The chop clocks are the unit's complementary 4.096 kHz phases, drivers that follow vdd with 20 ns edges
 * through 2 kOhm each, so their edges couple into the inputs as they do in the unit.
 * The in and vcm columns are the filter bank's own voltages ahead of the 50 kOhm (sa and cm). At each chop
 * edge the pins take a charge kick of a few ns that crosses zero near a crossing of the signal, and every
@@ -41,7 +41,7 @@ Xsum vdd 0 iout s_b s_c isum ib_sum sum_mirror
 Visum isum 0 1.5
 
 * chop clocks
-Vtick tick 0 pulse(0 1 0 20n 20n 61.0152u 122.0703u)
+Vtick tick 0 pulse(0 1 0 20n 20n 122.0503u 244.1406u)
 Bclk clk_src 0 v = v(vdd)*v(tick)
 Bclkb clkb_src 0 v = v(vdd)*(1 - v(tick))
 Rclk clk_src clk 2k

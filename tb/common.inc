@@ -21,9 +21,9 @@ Xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 trtol=10 rshunt=1e13
 
-* chop clock, 8.192 kHz complementary phases from the chip's clock generator: drivers that
+* chop clock, 4.096 kHz complementary phases from the chip's clock generator: drivers that
 * follow vdd, 20 ns edges, 2 kOhm each
-Vtick tick 0 pulse(0 1 0 20n 20n 61.0152u 122.0703u)
+Vtick tick 0 pulse(0 1 0 20n 20n 122.0503u 244.1406u)
 Bclk clk_src 0 v = v(vdd)*v(tick)
 Bclkb clkb_src 0 v = v(vdd)*(1 - v(tick))
 Rclk clk_src clk 2k

@@ -1,23 +1,23 @@
 jalon-energy tones: each channel's DC gain, a quiet interval, then three tones averaged over 16 ms
-* Each channel gets its own +100 mV and -100 mV step (0.2 ms each, 10 us edges) while the
+* Each channel gets its own +100 mV and -100 mV step (0.35 ms each, 10 us edges) while the
 * others sit at the common mode, so a dead, halved or inverted channel shows in its own gain.
 * The step gain is read over one whole chop period, where the chopped standing error cancels.
-* Then every input sits exactly at the common mode for 0.35 ms, the worst case for the
-* comparators' current, and the quiet power is taken over its last two chop periods.
-* The tones start at 1.55 ms: 150, 100 and 50 mV at 375, 625 and 875 Hz on a, b and c.
+* Then every input sits exactly at the common mode for 0.4 ms, the worst case for the
+* comparators' current, and the quiet power is taken over its last chop period.
+* The tones start at 2.5 ms: 150, 100 and 50 mV at 375, 625 and 875 Hz on a, b and c.
 .include tb/common.inc
 Vdd vdd 0 {vdd}
 
-Vsta sta 0 pwl(0 0 10u 0.1 200u 0.1 210u -0.1 400u -0.1 410u 0)
-Vstb stb 0 pwl(0 0 400u 0 410u 0.1 600u 0.1 610u -0.1 800u -0.1 810u 0)
-Vstc stc 0 pwl(0 0 800u 0 810u 0.1 1000u 0.1 1010u -0.1 1200u -0.1 1210u 0)
-Bsa sa 0 v = 1.5 + v(sta) + u(time-1.55m)*0.15*sin(2*pi*375*(time-1.55m))
-Bsb sb 0 v = 1.5 + v(stb) + u(time-1.55m)*0.10*sin(2*pi*625*(time-1.55m))
-Bsc sc 0 v = 1.5 + v(stc) + u(time-1.55m)*0.05*sin(2*pi*875*(time-1.55m))
+Vsta sta 0 pwl(0 0 10u 0.1 350u 0.1 360u -0.1 700u -0.1 710u 0)
+Vstb stb 0 pwl(0 0 700u 0 710u 0.1 1050u 0.1 1060u -0.1 1400u -0.1 1410u 0)
+Vstc stc 0 pwl(0 0 1400u 0 1410u 0.1 1750u 0.1 1760u -0.1 2100u -0.1 2110u 0)
+Bsa sa 0 v = 1.5 + v(sta) + u(time-2.5m)*0.15*sin(2*pi*375*(time-2.5m))
+Bsb sb 0 v = 1.5 + v(stb) + u(time-2.5m)*0.10*sin(2*pi*625*(time-2.5m))
+Bsc sc 0 v = 1.5 + v(stc) + u(time-2.5m)*0.05*sin(2*pi*875*(time-2.5m))
 
 .control
 save v(vout) v(vcm) v(vdd) i(Vdd)
-tran 1u 17.55m 0 1u
+tran 1u 18.5m 0 1u
 wrdata tones.dat v(vout) v(vcm) v(vdd) i(Vdd)
 .endc
 .end

@@ -16,7 +16,7 @@ def write(path, time, *columns):
 
 def tones_folder(tmp_path, scale=1.0, gains=(1.0, 1.0, 1.0), quiet_ua=3.0, tone_ua=3.0, pedestal=0.0):
     """A unit whose channel k has gain gains[k] and whose tone output is scaled by scale."""
-    t = np.linspace(0, 17.55e-3, 175501)
+    t = np.linspace(0, 18.5e-3, 185001)
     out = np.full_like(t, 1.5 + pedestal)
     for channel, gain in enumerate(gains):
         first = 2 * channel * post.STEP_LENGTH

@@ -13,89 +13,53 @@ firearm shots* (Instituto Tecnológico de Costa Rica, 2011, chapter 5), carried 
 SG13G2.
 
 ```
- in_a ─┬──────────► GM ══ outa, outb ══► REC ══ s_a ══► SUM ─┐
-       └──────────► CMP ─── q_a ───────► (steers)            │
- in_b ─── channel b (same) ════════════════ s_b ══► SUM ─────┼── isum ──► IV: two-stage OTA, Rf ∥ Cf ──► vout
- in_c ─── channel c (same) ════════════════ s_c ══► SUM ─────┘
+ in_a ─┬─► CHOP ─► GM ─► CHOP ══ outa, outb ══► REC ══ s_a ══► SUM ─┐
+       └──────────► CMP ─── q_a ──────────────► (steers)           │
+ in_b ─── channel b (same) ═══════════════════════ s_b ══► SUM ────┼── isum ──► IV: two-stage OTA, Rf ∥ Cf ──► vout
+ in_c ─── channel c (same) ═══════════════════════ s_c ══► SUM ────┘
  vcm  ─── reference of every GM, CMP and of IV (MIM decoupled inside)
+ clk, clkb ─── complementary 4.096 kHz chop phases of every channel
  iref ─── BIAS ─── eleven 20 nA sinks
 ```
 
+Each channel's transconductor (GM) is chopped. Four transmission gates swap its gates between
+the input and vcm on every clock phase, and four switches on its outputs swap them back, so the
+signal passes unchanged while the transconductor's offset and the difference of its two
+standing output currents alternate at 4.096 kHz and average out. This holds for every input,
+DC and quiet ones included. The comparator (CMP) is not chopped, because its offset costs only
+(Vos/A)²/2 of asymmetry. It senses the pins directly and steers the pass-switch rectifier (REC),
+which delivers the rectified current to its own summing mirror (SUM).
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V, 0 V | −40 to 85 °C |
+| in_a, in_b, in_c | input | 1.5 V ± 150 mV | from the filter bank through 50 kΩ |
+| vcm | input | 1.5 V | the filter bank's common mode, decoupled inside by a 40 µm MIM |
+| iref | input | 100 nA into the pin | from vdd |
+| clk, clkb | input | 0 / vdd | complementary chop phases, 4.096 kHz, 50 % duty |
+| vout | output | vcm to vcm + 0.5 V | loaded by the detector (1 pF in every bench) |
+
+The chopped standing error shows on vout as a square ripple at the chop rate whose size is set by
+each part's mismatch (zero at nominal). Cf is not enlarged to filter it, so that the half-cycle
+means are not smoothed. Figures taken at DC are averaged over whole chop periods.
+
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, no layout yet), simulated with
-ngspice 45 and the kit's sg13_hv models, in one `signoff run signoff/energy.toml` of `.ci/run` on a
-clean clone (the run that CI repeats on every landing). The corners are tt (3.3 V, 27 °C),
-slow_cold (ss, 3.0 V, −40 °C, resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs).
-The verdict of that run is SIGNOFF OPEN, with only model_agreement failing, and it is pending.
-
-| Row (bench) | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typical, function (tones) | ≤ 2 % | 0.0056 % | 0.0004 % | 0.032 % | met |
-| power at 3.3 V, reference included (tones) | ≤ 15 µW | 8.85 µW | — | — | met (tt only) |
-| transfer, 10 to 150 mV against the proportional fit (transfer) | ≤ 3 % | 0.39 % | 0.28 % | 0.98 % | met |
-| transfer_gain, reported (transfer) | none | 1.036 V/V | 1.089 V/V | 0.958 V/V | reported |
-| free-fit intercept (transfer) | none | 0.089 mV | 0.055 mV | 0.240 mV | reported |
-| asymmetry at 150 mV (asymmetry) | ≤ 1.5 % | 0.0030 % | 0.012 % | 0.0020 % | met on the schematic |
-| asymmetry_typical, stretch (asymmetry) | ≤ 0.3 % | 0.0030 % | — | — | met on the schematic |
-| largest S − F at a swap (asymmetry) | none | 36.5 mV | 34.5 mV | 43.4 mV | reported |
-| comparator_delay at 10 mV (delay) | ≤ 5 µs | 2.22 µs | 1.92 µs | 2.44 µs | met on the schematic |
-| comparator_offset_sigma, 30 seeds (cmp_offset) | ≤ 2 mV | 1.03 mV (mean 0.32 mV) | — | — | met (tt only) |
-| unit_offset at ±20 mV (dc_offset) | ≤ 1 mV | 0.0003 mV | 0.0005 mV | 0.0002 mV | met |
-| 0 mV pedestal (dc_offset) | none | 0.107 mV | 0.099 mV | 0.204 mV | reported |
-| output_stability (stability) | ≥ 45° | 66.7° at 34.8 kHz | 74.8° at 36.3 kHz | 61.1° at 35.6 kHz | met |
-| buffer_startup, later of +20 and −20 mV (startup) | ≤ 100 µs | 4.1 µs | 6.5 µs | 2.5 µs | met |
-| model_agreement (model) | ≤ 1 % | no figure | | | pending: model bench not built |
-| model_dynamic_range, stretch (model) | ≥ 40 dB | no figure | | | pending: model bench not built |
-
-The planted fault `tests/faults/unequal_beta.patch` (one cross-coupled decision device with a
-second unit in series) makes comparator_delay fail, and the run's faults check passed.
-
-Outside CI, each block's shortest bench was also run at the crossings that the ranges allow:
-ss at 3.0 V and −40 °C with typical passives, ff at 3.0 V and 85 °C with bcs passives, and
-passives against transistors (ss, 3.0 V, −40 °C with bcs, and ff, 3.6 V, 85 °C with wcs). Every
-block works at each of them. The closest figures are the transconductor's compression at
-150 mV (0.65 % at ff, 3.0 V, 85 °C against 0.20 % at tt), the loop's phase margin (61.2° there)
-and the comparator's delay (2.92 µs at ff, 3.6 V, 85 °C with wcs). The figures are in *Block
-benches at the corner crossings*.
-
-The supply current that the start-up bench prints after start-up (48.5 µA at tt) is high
-because channels b and c are held at exactly zero there, where each comparator settles at
-balance and draws about 24 µA (see the design notes and `signoff/pending`). With signals
-present, as in the tones bench, the unit draws 2.7 µA at tt. A note of the run also says that
-in some cmp_offset samples the operating point converged only through ngspice's transient
-fallback.
-
-### CPU time
-
-User CPU seconds of one ngspice run, measured with `signoff sim` at tt and with the project's
-runner at slow_cold, while several runs shared the machine's 8 cores. The whole of `.ci/run` took
-23 minutes of wall time on 8 cores.
-
-| Bench | Simulated time | tt | slow_cold |
-|---|---|---|---|
-| tones | 16.55 ms | 464 s | 472 s |
-| transfer | 17.15 ms | 333 s | not measured |
-| asymmetry | 6 ms | 115 s | not measured |
-| delay | 3.5 ms | 87 s | 110 s |
-| cmp_offset (one sample) | 2 ms | 87 s (0.5 µs step) | not run (tt only) |
-| dc_offset | 1 ms | 27 s | not measured |
-| startup (two ramps) | 2 × 0.3 ms | 58 s | not measured |
-| stability | AC | 7 s | not measured |
-
-The longest run is tones, 472 s (7.9 min) at slow_cold.
+RESULTS_TABLE
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which must be installed on the machine (it is
 not part of this repository). Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, each
-row with its reason and best figure. The configuration is `signoff/energy.toml`, which includes
-the specification's limits in `signoff/energy.limits.toml`.
+row with its reason and best figure. The configurations are `signoff/energy.toml` (the whole
+unit, kind models), which includes the specification's limits in `signoff/energy.limits.toml`,
+and `signoff/channel.toml` (the drawn channel alone, kind analog), which includes
+`signoff/channel.limits.toml`.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine with ngspice, the IHP SG13G2 kit under
+Two commands do all the set-up on a fresh machine with ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under
 `PDK_ROOT` and `signoff`:
 
 | Command | What it does |
@@ -104,10 +68,13 @@ Two commands do all the set-up on a fresh machine with ngspice, the IHP SG13G2 k
 | `make test` | installs the Python packages and runs the tests of the measurement code |
 
 Other targets are `make tables` (the gm/ID and inverter delay tables in `build/tables/`, from
-which the sizes were taken), `make bench BENCH=delay CORNER=slow_cold` (one bench at one corner),
-`make crossings` (each block's shortest bench at the corner crossings, outside CI, with its table in
-`doc/results/crossings.rst`) and `make ci` (tables, then `signoff run` on every configuration in
-`signoff/`). CI runs `.ci/run`, which calls `make test` and `make ci`.
+which the sizes were taken), `make layout` (the channel's GDS in `build/layout/`) and
+`make layout-png`, `make bench BENCH=delay CORNER=slow_cold` (one bench at one corner),
+`make crossings` (each block's shortest bench at the corner crossings, with its table in
+`doc/results/crossings.rst`), the mismatch runs `make mismatch-asymmetry` (30 seeds),
+`make mismatch-transfer` (10 seeds) and `make mismatch-offset` (30 seeds), each of which writes its
+table in `doc/results/`, and `make ci` (tables and layout, then `signoff run` on every
+configuration in `signoff/`). CI runs `.ci/run`, which calls `make test` and `make ci`.
 
 ## Channel layout
 
@@ -129,18 +96,21 @@ channel alone with the bias bank, one summing-mirror input and the unit's chop c
 
 ![Channel layout](doc/images/channel_layout.png)
 
-| Figure | Value |
+| Figure | Value (`signoff run signoff/channel.toml`, extracted channel) |
 |---|---|
-| size | 256 × 208 µm (53,200 µm²) |
+| size | 279 × 222 µm (61,900 µm²) |
 | DRC (kit deck) | no violation |
-| wiring capacitance (`channel.wiring_fF`) | 1,795 fF |
-| comparator_delay at tt, slow_cold, fast_hot | 4.31, 3.72 and 4.77 µs (at most 5 µs; 2.24 µs on the schematic at tt) |
+| LVS | match, 198 devices and 145 nets |
+| wiring capacitance (`channel.wiring_fF`) | 2,050 fF |
+| comparator_delay at tt, slow_cold, fast_hot | 4.10, 3.53 and 4.81 µs (at most 5 µs; 2.42 µs on the schematic at fast_hot) |
+| layout fault `cross_gate_on_drain_track` | caught by LVS |
 
-LVS refuses the channel's schematic while the blocks carry their estimated wire loads (the kit's
-`cparasitic`), because no layout can match an ideal element. With those lines removed the layout
-matches the schematic (155 devices and 104 nets after parallel devices are merged) and LVS
-catches the planted layout fault `tests/faults/cross_gate_on_drain_track.patch`. Until then the
-channel's run fails lvs and faults, which `signoff/pending` lists.
+The drawn blocks carry no estimated wire loads, since the extraction gives their wiring, and
+every whole-unit bench of `signoff/energy.toml` simulates the extracted channel (capacitance
+only). The wiring roughly doubles the comparator's delay, so fast_hot keeps only about 4 % of
+margin. The four load units of the comparator's level shifter are drawn as one 4 µm wide
+device, because four separate units put about 50 µm more track on its output node. LVS merges
+them, but that ratio now rests on width rather than on a count of identical units.
 
 ## Layout of the repository
 
@@ -153,4 +123,4 @@ channel's run fails lvs and faults, which `signoff/pending` lists.
 | `energy/` | Python: simulation runner for the tables, measurements, and the post-processing of each bench |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, and `doc/results/` with the tables generated from runs |
