@@ -65,11 +65,13 @@ Simulation cost of the extracted channel
    The extracted channel adds about 700 capacitors, many of them between nets, so each chop edge
    disturbs more nodes: a 0.5 ms run took 56 CPU s against 38 s on the schematic, and the delay
    bench 495 s against 188 s. In a first CI run on a loaded machine the asymmetry runs exceeded
-   their 30-minute limit, and the whole run was heading for about 100 minutes. Fix: the chop
-   clock is halved to 4.096 kHz, which about halves the cost of the edges, and the benches' time
-   limits are set well above their CPU times. The residual of the chopped error in one 875 Hz
-   half cycle grows to at most 21 % of d (from 11 %). The longest run still misses the
-   10 CPU-minute target.
+   their 30-minute limit, and the whole run was heading for about 100 minutes. The chop clock was
+   halved to 4.096 kHz, which about halves the cost of the edges (the residual of the chopped
+   error in one 875 Hz half cycle grows to at most 21 % of d, from 11 %). With the new
+   comparator's extraction a 3.5 ms delay run still took over 14 CPU minutes, two of three
+   extracted asymmetry samples stopped with "Timestep too small" at 4.64 ms, and the asymmetry
+   bench's probe of F has no such name in the flat extraction. The unit's benches are therefore
+   back on the schematic, and the extracted channel in the unit stays open.
 
 Timestep too small at comparator decisions
    A charge tolerance of 1e-15 C, or reltol = 1e-3, stopped the whole unit at comparator decisions:
@@ -106,6 +108,15 @@ F − S offset
    The flip input sat 50 to 58 mV below the summing input after the summing strings changed
    and the rectifier's replica did not. Fix: the replica and the standing sink use the same
    strings as the summing input, giving +5 to +11 mV (rectifier_dc.sp).
+
+Pedestal under mismatch (open)
+   With the transconductor chopped, the unit offset at ±20 mV stayed within 0.0034 mV over 30
+   seeds, but the 0 mV pedestal spread from −1.8 to +10.1 mV (mean 3.1 mV, dc_offset.sp with
+   make mismatch-offset, schematic, 8.192 kHz). The flip input carries a standing current of only
+   2 nA, and one transconductor output's instantaneous error is a few nA in most seeds, so at a
+   quiet input the flip input loses its bias and fills, and at each chop edge the charge on the
+   output node moves to the summing input. The error is one-sided. The fix in view is a larger
+   standing current with a pedestal source matched to it; it was not made in this revision.
 
 Comparator
 ----------

@@ -114,7 +114,9 @@ seeds. The findings R3 to R8 came out of that reading.
      - asymmetry.sp with channel a alone, mismatch seeds of the schematic at tt with an
        8.192 kHz clock and the first comparator: 0.16 and 0.027 % (worst single period 0.51 and
        0.12 %); two more seeds stopped at a decision under looser tolerances. The 10-sample row asymmetry_mismatch in
-       CI and the 30-seed target: see the README.
+       CI and the 30-seed target: see the README. dc_offset.sp over 30 seeds (schematic,
+       8.192 kHz): unit offset 0.0015 to 0.0034 mV (unchopped −12.5 to +5.8 mV); 0 mV pedestal
+       −1.8 to +10.1 mV, 24 seeds outside the ±1 mV aim (unchopped −12 to +60 mV), still open.
    * - R4
      - A chop clock taken from q races its flip-flop on a slow q edge, slips its phase on chatter,
        and leaves DC and quiet inputs unchopped.

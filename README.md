@@ -45,7 +45,87 @@ means are not smoothed. Figures taken at DC are averaged over whole chop periods
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the runs named in each row, simulated with ngspice 45 and the kit's
+sg13_hv models. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, resistors and
+capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs). The design changed during this revision
+(chopper, comparator buffer, clock rate, extraction), so the rows come from several runs, and
+each run is named with its netlist and clock. A full `signoff run signoff/energy.toml` of the
+final design (schematic unit, 4.096 kHz) was not completed in this revision (see CPU time
+below). CI makes that run on every landing, and
+`build/signoff/energy/spec/values.csv` then feeds `python3 -m energy.records corners`.
+
+| Row (bench) | Limit | Figure | Run and netlist | Status |
+|---|---|---|---|---|
+| function_typical, function (tones) | ≤ 2 % | 0.028 % at tt (gains of a, b, c 1.027 V/V each) | `signoff sim` tones, tt, schematic, 8.192 kHz | met at tt; other corners in CI |
+| power, larger of tones and quiet (tones) | ≤ 15 µW | 9.35 µW at tt | same run | met |
+| transfer (transfer) | ≤ 3 % | 0.70 % at tt, worst at 10 mV; gain 1.027 V/V | `signoff sim` transfer, tt, schematic, first comparator, 8.192 kHz, 3-period bench | met at tt |
+| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | see the next row and CI | | in CI |
+| asymmetry_mismatch, 10 seeds | ≤ 1.5 % each | see *Mismatch* below | | in CI |
+| comparator_delay (delay) | ≤ 5 µs | 1.98 µs at tt on the schematic; 4.31 µs at tt in the unit with the first comparator extracted | `energy.spice` delay, tt, schematic; `signoff sim` delay, extracted | met at tt |
+| comparator_delay on the channel alone (channel_delay) | ≤ 5 µs | 4.10, 3.53 and 4.81 µs | `signoff run signoff/channel.toml`, extracted, 8.192 kHz | met, SIGNOFF PASS |
+| comparator_offset_sigma, 30 seeds (cmp_offset) | ≤ 2 mV | not rerun in this revision (1.03 mV with the first comparator) | | in CI |
+| unit_offset (dc_offset) | ≤ 1 mV | see *Mismatch* below | | in CI |
+| output_stability (stability) | ≥ 45° | 63.8°, 72.0° and 57.9° at tt, slow_cold and fast_hot | `energy.spice` stability.sp, two-deep OTA load | met |
+| buffer_startup (startup) | ≤ 100 µs | 2.51 µs at tt, both polarities; supply 2.79 µA with b and c at exactly zero | `signoff sim` startup, tt, schematic | met at tt |
+| model_agreement, model_dynamic_range (model) | ≤ 1 %, ≥ 40 dB | no figure | | pending: model bench not built |
+
+The planted fault `tests/faults/unequal_beta.patch` (one cross-coupled decision device with a
+second unit in series) is aimed at comparator_delay, and the layout fault
+`tests/faults/cross_gate_on_drain_track.patch` at the channel's LVS, which caught it.
+
+### Mismatch
+
+Every matched path has a fixed-seed mismatch run. The runs and their spreads so far:
+
+| Figure | Seeds | Spread | Run and netlist | Aim or limit |
+|---|---|---|---|---|
+| unit_offset, ±20 mV DC | 30 | 0.0015 to 0.0034 mV (unchopped: −12.5 to +5.8 mV over 16 seeds) | `make mismatch-offset`, schematic, 8.192 kHz, table in `doc/results/mismatch_offset.rst` | aim 1 mV: met in every seed |
+| 0 mV pedestal | 30 | −1.8 to +10.1 mV, mean 3.1 mV, sigma 2.8 mV; 24 seeds outside ±1 mV (unchopped: −12 to +60 mV) | same run | aim ±1 mV: missed |
+| asymmetry, channel a alone | 2 | 0.16 and 0.027 % (worst single period 0.51 and 0.12 %, 3-period 0.045 and 0.009 %) | `energy.spice` asymmetry.sp, schematic, first comparator, 8.192 kHz | limit 1.5 %, aim 0.5 % |
+| asymmetry_mismatch, channel a alone | 10 | in CI on every landing | `signoff run signoff/energy.toml`, schematic, 4.096 kHz | limit 1.5 % each |
+| comparator_offset_sigma | 30 | in CI on every landing (1.03 mV with the first comparator) | same | limit 2 mV |
+| transconductor input-referred error | 8 | about 4.5 mV sigma, from about 11 mV with the first mirrors | gm_dc.sp, schematic | chopped away |
+| OTA output offset | 16 | 1.24 mV sigma, from 1.48 mV | iv_dc.sp, schematic | about 6 % of the 10 mV point at one sigma |
+
+The 30-seed asymmetry run (`make mismatch-asymmetry`) and the 10-seed transfer run
+(`make mismatch-transfer`) were not run in this revision, because one extracted asymmetry sample
+takes about 20 CPU minutes. The pedestal comes mostly from the rectifier's flip input, whose 2 nA
+standing current is smaller than the instantaneous error of one transconductor output in most
+seeds: at a quiet input the flip input then fills, and its charge moves to the summing input at
+each chop edge. It is one-sided, which is why its mean is 3 mV. A larger standing current with a
+matched pedestal source is the fix in view.
+
+### Corner crossings
+
+Outside CI, each block's shortest bench was run at the crossings that the ranges allow: ss at
+3.0 V and −40 °C with typical passives, ff at 3.0 V and 85 °C with bcs passives, and passives
+against transistors (ss, 3.0 V, −40 °C with bcs, and ff, 3.6 V, 85 °C with wcs). Every block works
+at each of them. The run was made with the first comparator and with the blocks' estimated wire
+loads (`make crossings`, table in `doc/results/crossings.rst`); it was not repeated for the new
+comparator buffer.
+
+| Block | Closest figure at a crossing | Limit |
+|---|---|---|
+| chopper | both phases positive, ratio 1.000 | 0.9 to 1.1 |
+| transconductor | compression 0.65 % at ff, 3.0 V, 85 °C | 1.5 % |
+| rectifier | residue 11 pA at ff, 3.6 V, 85 °C with wcs | 40 pA |
+| summing mirror | input at 0.41 V at ff | 0.3 to 1.3 V |
+| IV converter | loop gain 84.3 dB, phase margin 61.2° at ff, 3.0 V, 85 °C | 80 dB, 45° |
+| comparator (first buffer) | 2.92 µs at ff, 3.6 V, 85 °C with wcs | 5 µs |
+
+### CPU time
+
+User CPU seconds of one ngspice run at tt on a shared 8-core machine. The longest run is over
+the 10 CPU-minute target, because every chop edge costs the simulator 100 to 200 time points
+and the extracted channel about doubles the cost again.
+
+| Bench | Simulated time | Schematic, 8.192 kHz | Extracted channel |
+|---|---|---|---|
+| tones | 18.5 ms (17.55 ms then) | 1,649 s | not completed (estimated 45 to 60 min at 4.096 kHz) |
+| transfer | 11.4 ms (17.15 ms then) | 1,093 s | not completed |
+| asymmetry | 5.75 ms | about 270 s per mismatch sample | over 20 CPU min at 8.192 kHz |
+| delay | 3.5 ms | 326 s | 495 s (first comparator) |
+| startup | 2 × 0.3 ms | 152 s | not measured |
 
 ## Sign-off
 
@@ -105,9 +185,14 @@ channel alone with the bias bank, one summing-mirror input and the unit's chop c
 | comparator_delay at tt, slow_cold, fast_hot | 4.10, 3.53 and 4.81 µs (at most 5 µs; 2.42 µs on the schematic at fast_hot) |
 | layout fault `cross_gate_on_drain_track` | caught by LVS |
 
-The drawn blocks carry no estimated wire loads, since the extraction gives their wiring, and
-every whole-unit bench of `signoff/energy.toml` simulates the extracted channel (capacitance
-only). The wiring roughly doubles the comparator's delay, so fast_hot keeps only about 4 % of
+The drawn blocks carry no estimated wire loads, since the extraction gives their wiring. The
+whole unit's benches do not yet simulate the extracted channel: with the channel's layout key
+in `signoff/energy.toml` each run took about twice as long or more (a 3.5 ms delay run over
+14 CPU minutes, an asymmetry sample over 20), a CI run would have needed about 1,000 CPU
+minutes, and two of three extracted asymmetry samples stopped with "Timestep too small". That
+step stays on the pending list, and the unit's rows are judged on the schematic, which now
+lacks the drawn blocks' wire estimates, so its delays read low (1.98 µs at tt against 4.10 µs
+for the extracted channel alone). The wiring roughly doubles the comparator's delay, so fast_hot keeps only about 4 % of
 margin. The four load units of the comparator's level shifter are drawn as one 4 µm wide
 device, because four separate units put about 50 µm more track on its output node. LVS merges
 them, but that ratio now rests on width rather than on a count of identical units.
