@@ -140,16 +140,17 @@ seeds. The findings R3 to R8 came out of that reading.
      - The comparator's output stage is bounded at balance (self-biased buffer, follower and
        switch), and the power figure is the larger of the tones' mean and a quiet interval with
        every input exactly at the common mode.
-     - tones.sp at tt on the schematic: 9.35 µW with the quiet interval (234 µW with the old
-       comparator). startup.sp at tt with b and c at exactly zero: 2.79 µA of supply (48.5 µA
+     - tones.sp at tt on the schematic: 9.35 µW with the quiet interval (234 µW with the first
+       comparator). Other corners: in CI. startup.sp at tt with b and c at exactly zero: 2.79 µA of supply (48.5 µA
        before).
    * - R7
      - The comparator's output buffer was a bias-fed PMOS stage, not the self-biased buffer.
      - the specification's buffer and its start-up row are not shown
      - A self-biased (Bazes type) buffer whose tails are driven from its own output, followed by a
        level-shifting follower, a switch and an inverter.
-     - startup.sp at tt: 2.51 µs at both polarities. The dead-loop patch
-       (tests/cases/startup_dead_loop.patch): see the design notes.
+     - startup.sp at tt (schematic): 2.51 µs at both polarities. On a copy patched with
+       tests/cases/startup_dead_loop.patch (the buffer's tail held off) the bench fails with
+       "q_a never settles low".
    * - R8
      - The IV OTA's load mirror gave about 1.5 mV sigma of output offset, 7.6 % of the 10 mV point.
      - transfer in production
