@@ -81,9 +81,12 @@ Timestep too small at comparator decisions
    chgtol = 1e-16 with trtol = 10 ran both cases with the first comparator, but the new
    comparator's decision stopped the delay bench at 3.14 ms at tt. Fix: chgtol = 1e-17 with
    trtol = 10 (1.98 µs at tt on the schematic, 326 CPU s). The schematic delay bench at
-   slow_cold still stopped at a zero crossing at 2.0 ms with these tolerances, and so did the
-   comparator variant with longer buffer tails. The CI run, on the extracted channel, is the
-   check of record.
+   slow_cold stopped at a zero crossing at 2.0 ms with these tolerances at 8.192 kHz, and so did
+   the comparator variant with longer buffer tails; at 4.096 kHz it ran (1.67 µs). In the last CI
+   run the tones bench then stopped at its DC steps, at 1.77 ms at tt and 1.07 ms at slow_cold.
+   The default trtol cured tt only, and gmin = 1e-13 or the trapezoidal method made it worse.
+   Fix: reltol = 5e-5, which ran the first 1.9 ms of tones at both corners. A whole CI run with
+   it was not completed in this revision.
 
 Kick on the comparator inputs
    The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
