@@ -85,8 +85,10 @@ Timestep too small at comparator decisions
    the comparator variant with longer buffer tails; at 4.096 kHz it ran (1.67 µs). In the last CI
    run the tones bench then stopped at its DC steps, at 1.77 ms at tt and 1.07 ms at slow_cold.
    The default trtol cured tt only, and gmin = 1e-13 or the trapezoidal method made it worse.
-   Fix: reltol = 5e-5, which ran the first 1.9 ms of tones at both corners. A whole CI run with
-   it was not completed in this revision.
+   reltol = 5e-5 ran the first 1.9 ms of tones at both corners, but in the next CI run the
+   transfer bench at slow_cold stopped at 3.43 ms in the same way. This stays open: the new
+   comparator's decisions are fragile in the whole unit at 4.096 kHz, and no tolerance set tried
+   here runs every bench at every corner.
 
 Kick on the comparator inputs
    The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
