@@ -50,8 +50,11 @@ sg13_hv models. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 
 capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs). The design changed during this revision
 (chopper, comparator buffer, clock rate, extraction), so the rows come from several runs, and
 each run is named with its netlist and clock. A full `signoff run signoff/energy.toml` of the
-final design (schematic unit, 4.096 kHz) was not completed in this revision (see CPU time
-below). CI makes that run on every landing, and
+final design (schematic unit, 4.096 kHz) was not completed in this revision. In the last
+`.ci/run` on a clean clone, `signoff/channel.toml` ended SIGNOFF PASS, but the transfer bench of
+the whole unit stopped at slow_cold with "Timestep too small" at a decision of the new comparator
+(see the design notes, Timestep too small at comparator decisions), so the unit's CI run does not
+pass yet. CI makes that run on every landing, and
 `build/signoff/energy/spec/values.csv` then feeds `python3 -m energy.records corners`.
 
 | Row (bench) | Limit | Figure | Run and netlist | Status |
