@@ -375,7 +375,9 @@ class Row:
 
 
 def chopper_nmos(row):
-    """NMOS halves of the input gates, gp and gn alternating, then the output switches."""
+    """Isolation devices, NMOS halves of the input gates, gp and gn alternating, then the output switches."""
+    row.mos("n", 0.5, 10, "ri", "vdd", "in", "vss")
+    row.mos("n", 0.5, 10, "rc", "vdd", "vcm", "vss")
     row.dummy("n", 0.5, 0.45, "vss")
     row.mos("n", 0.5, 0.45, "gp", "clkb", "ri", "vss")
     row.mos("n", 0.5, 0.45, "gn", "clk", "ri", "vss")
@@ -400,10 +402,9 @@ def chopper_pmos(row):
 
 def transconductor(sheet, net, gap):
     """Chopped, degenerated PMOS transconductor: rows from the resistor bank up to the tails."""
-    bank = sheet.row(net, "vss s1 s2 in ri vcm rc", gap)
+    bank = sheet.row(net, "vss s1 s2", gap)
     degeneration = [("s1" if segment == 1 else "s2" if segment == 12 else None, None) for segment in range(1, 13)]
     bank.resistors(0.5, 100, degeneration, "vss")
-    bank.resistors(0.5, 100, [("in", "ri"), ("vcm", "rc")], "vss")
 
     # output mirrors, copy and reference strings interleaved, then the cascodes and the chopper
     mirrors = sheet.row(net, "vss d1 d2 x1 y1 x2 y2")
@@ -413,7 +414,7 @@ def transconductor(sheet, net, gap):
             mirrors.chain("n", 1, 10, drain + side, "d" + side, "vss", 2, "vss")
     mirrors.dummy("n", 1, 10, "vss")
 
-    cascodes = sheet.row(net, "ri gp rc gn vss vcas x1 y1 x2 y2 d1 d2 oa ob outa outb clk clkb")
+    cascodes = sheet.row(net, "in ri gp rc gn vcm vdd vss vcas x1 y1 x2 y2 d1 d2 oa ob outa outb clk clkb")
     cascodes.chain("n", 0.5, 10, "vcas", "vcas", "vss", 8, "vss")
     cascodes.mos("n", 8, 1, "d1", "vcas", "x1", "vss")
     cascodes.mos("n", 8, 1, "ob", "vcas", "y1", "vss")
