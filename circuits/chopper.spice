@@ -3,10 +3,11 @@
 .subckt chopper vdd vss c cb in vcm gp gn oa ob outa outb
 
 * isolation from the comparator's pins
-* The switches reach in and vcm through one long NMOS each, held on from vdd (about 0.3 MOhm at
-* tt), so their channel charge lands on the transconductor's gates and not on the comparator's
-* input, which it would otherwise kick by about 1.5 mV at every edge. These carry no DC current;
-* rhigh segments here stopped ngspice at the comparator's decisions (design notes).
+* The switches reach in and vcm through one long NMOS each, held on from vdd (0.21 to 0.28 MOhm at
+* tt for inputs of 1.5 to 1.65 V, 0.38 to 0.70 MOhm at slow_cold), so their channel charge lands on
+* the transconductor's gates and not on the comparator's input, which it would otherwise kick by
+* about 1.5 mV at every edge. They carry no DC current. rhigh segments here stopped ngspice at the
+* comparator's decisions (design notes).
 XMri in vdd ri vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, on, no DC current
 XMrc vcm vdd rc vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

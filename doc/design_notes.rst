@@ -79,23 +79,54 @@ Timestep too small at comparator decisions
    zero crossings of two of four mismatch seeds of asymmetry.sp. trtol = 30 stopped it at a clock
    edge. Decoupling iref and the comparator's bias gate with MIM capacitors did not help.
    chgtol = 1e-16 with trtol = 10 ran both cases with the first comparator, but the new
-   comparator's decision stopped the delay bench at 3.14 ms at tt. Fix: chgtol = 1e-17 with
-   trtol = 10 (1.98 µs at tt on the schematic, 326 CPU s). The schematic delay bench at
-   slow_cold stopped at a zero crossing at 2.0 ms with these tolerances at 8.192 kHz, and so did
-   the comparator variant with longer buffer tails; at 4.096 kHz it ran (1.67 µs). In the last CI
-   run the tones bench then stopped at its DC steps, at 1.77 ms at tt and 1.07 ms at slow_cold.
-   The default trtol cured tt only, and gmin = 1e-13 or the trapezoidal method made it worse.
-   reltol = 5e-5 ran the first 1.9 ms of tones at both corners, but in the next CI run the
-   transfer bench at slow_cold stopped at 3.43 ms in the same way. This stays open: the new
-   comparator's decisions are fragile in the whole unit at 4.096 kHz, and no tolerance set tried
-   here runs every bench at every corner.
+   comparator's decision stopped the delay bench at 3.14 ms at tt. chgtol = 1e-17 with trtol = 10
+   and then reltol = 5e-5 were kept. The CI run on the committed design then stopped 11 runs with
+   "Timestep too small": tones, transfer and delay at slow_cold (2.50, 3.43 and 0.86 ms), five of
+   ten asymmetry seeds and three of thirty cmp_offset seeds.
+
+   What was learnt from those 11 runs, each rerun from its own CI deck:
+
+   - Each stop repeats at the same time to six digits, on another machine and with the KLU
+     solver, so it is set by the circuit's state and not by rounding.
+   - ngspice names iref in every message because iref is its first node, and its convergence
+     test names the first node that fails; iref says nothing about the cause.
+   - The stops fall at a decision of channel a's comparator (delay, cmp_offset, asymmetry seeds 4
+     and 5), at a chop clock edge (asymmetry seeds 2 and 6 at 4.639 ms, the 19th rising edge) and
+     at the DC steps of tones.
+   - Tolerances do not cure them. On the short cases, none of these ran every case: reltol =
+     1e-4, vntol = 1e-5, abstol = 1e-12, itl4 = 50, KLU, cshunt = 1e-16, the trapezoidal method,
+     maxord = 1 (too slow to finish) and a 0.2 µs maximum step. trtol = 1e6 and chgtol = 1e-14
+     stopped at the first time point.
+   - The unit's operating point fails gmin and source stepping, and ngspice falls back to a
+     transient. The channel's blocks alone converge, and so do chopper, transconductor and
+     rectifier together. The channel fails as soon as its comparator drives the rectifier.
+   - Comparator variants each ran some cases and stopped others: 5 fF on zf and zr, a larger switch
+     and inverter, 10 fF on dx and dy, no level shift. Buffer input gates at 2 µm instead of
+     0.5 µm ran all six short cases. They still stopped the long ones (asymmetry seeds 2, 3 and 6
+     at the clock edge, tones and transfer at slow_cold) and the extracted delay bench at
+     slow_cold, so they were not kept.
+   - Ideal resistors in place of the kit's rhigh ran 6 of 8 cases. Replaced in the chopper alone
+     they ran all five cases tried: three decisions, the slow_cold delay and the clock edge. In
+     the transconductor alone they ran the three decisions and the delay, but transfer stopped at
+     a crossing at 1.14 ms. In the IV feedback they ran none of the three decisions. A DC sweep of one
+     segment through zero current shows no kink, so the cause inside the resistor model was
+     not found.
+
+   Fix kept: the chopper reaches in and vcm through long NMOS devices held on from vdd. They
+   carry no DC current, as the rhigh segments did not. On the CI decks this ran the five decision
+   cases. asymmetry seeds 2 and 6, delay at slow_cold and transfer at slow_cold still stopped,
+   as before. The channel drawn this way passes DRC and LVS, and its extracted delay stays at
+   4.10, 3.53 and 4.81 µs. This stays open: the rows that have no value in the CI run are in
+   signoff/pending, with their best figures.
 
 Kick on the comparator inputs
    The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
    by about +2 mV at every edge (asymmetry.sp with channel a driven), so a comparator at an exactly
    balanced input switched at every edge. Fix: the switches reach in and vcm through one rhigh
    segment each, which cut the kick on in_b to ±0.8 mV, and the vcm decoupling MIM is 40 µm square
-   instead of 20 µm.
+   instead of 20 µm. The segments were later replaced by long NMOS devices held on (see Timestep
+   too small at comparator decisions): 0.21 to 0.28 MΩ at tt for inputs of 1.5 to 1.65 V
+   (operating point of one device), against 324 kΩ for the segment.
 
 Rectifier and summing mirror
 ----------------------------

@@ -165,8 +165,9 @@ The channel (chopper, transconductor, comparator and rectifier) is drawn by `lay
 KLayout script that places the kit's PCells (nmosHV, pmosHV, rhigh, ntap1, ptap1) in rows. Every
 net of a row has one straight Metal2 track in the channel above it, reached by Metal1 stubs, and
 nets that span rows are joined by Metal3 trunks placed next to their pins. Series strings are
-joined on Metal2 at the device, and the degeneration and isolation resistors form one horizontal
-rhigh bank with a dummy line above and below. Matched groups are interdigitated or
+joined on Metal2 at the device, and the degeneration resistors form one horizontal rhigh bank
+with a dummy line above and below. The chopper's two isolation devices (long NMOS held on) sit
+at the start of the chopper's NMOS row. Matched groups are interdigitated or
 common-centroid with dummies at both ends: the transconductor's pair (A A B B B B A A over its two
 source wells), its tails (interleaved over two rows about the bias diode) and its output mirrors,
 the comparator's pair (A B B A under B A A B), its decision quad (diodes outside, cross pair
