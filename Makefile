@@ -7,7 +7,7 @@ BENCH ?= tones
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset
+.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset records
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -64,6 +64,25 @@ mismatch-offset: setup
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.dc_offset dc_offset doc/results/mismatch_offset.rst \
 		--title "Unit offset and 0 mV pedestal over 30 mismatch samples" \
 		--figures offset_mv,signed_offset_mv,pedestal_mv
+
+# result tables of a whole `signoff run signoff/energy.toml` (CI's), every run listed, stopped ones too
+RUN ?= build/signoff/energy
+records: setup
+	$(PYTHON) -m energy.records runs $(RUN) tones doc/results/ci_tones.rst --title "Tones bench, every corner" \
+		--figures error_pct,tone_error_pct,channel_gain_error_pct,gain_dc,power_uw,quiet_power_uw
+	$(PYTHON) -m energy.records runs $(RUN) transfer doc/results/ci_transfer.rst --title "Transfer bench, every corner" \
+		--figures error_pct,gain,intercept_mv
+	$(PYTHON) -m energy.records runs $(RUN) asymmetry doc/results/ci_asymmetry.rst \
+		--title "Asymmetry bench, every corner and the 10 mismatch samples" \
+		--figures asymmetry_pct,asymmetry_3_periods_pct,asymmetry_worst_period_pct,sf_step_mv
+	$(PYTHON) -m energy.records runs $(RUN) delay doc/results/ci_delay.rst --title "Delay bench, every corner" \
+		--figures delay_us
+	$(PYTHON) -m energy.records samples $(RUN) cmp_offset doc/results/ci_cmp_offset.rst \
+		--title "Comparator offset over the 30 mismatch samples" --figures offset_mv,trip_rising_mv,trip_falling_mv
+	$(PYTHON) -m energy.records runs $(RUN) dc_offset doc/results/ci_dc_offset.rst --title "DC offset bench, every corner" \
+		--figures offset_mv,pedestal_mv
+	$(PYTHON) -m energy.records runs $(RUN) startup doc/results/ci_startup.rst --title "Start-up bench, every corner" \
+		--figures time_us,supply_positive_ua,supply_negative_ua
 
 # channel layout, drawn with the kit's PCells
 KLAYOUT_KIT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -50,3 +50,35 @@ def test_garbled_values_table_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\ntransfer,tt,lots,%,schematic\n")
     with pytest.raises(records.RecordError):
         records.read_values(path)
+
+
+def test_stopped_sample_is_listed_and_left_out_of_the_spread(tmp_path):
+    folder = sample_folder(tmp_path, [0.1, 0.3, 0.5])
+    stopped = folder / "spec" / "asymmetry" / "tt_sample_4"
+    stopped.mkdir()
+    (stopped / "run.log").write_text(
+        'doAnalyses: TRAN:  Timestep too small; time = 0.00463867, timestep = 1.25e-18: trouble with node "iref"\n')
+    rows = records.run_figures(folder, "asymmetry", ["asymmetry_pct"], samples_only=True)
+    assert rows[3] == ("tt_sample_4", None, "no value: ngspice stopped at 4.639 ms (Timestep too small)")
+    text = records.run_table(rows, ["asymmetry_pct"], "T", "x")
+    assert "mean of 3" in text and "- 0.3" in text
+    assert "3 of 4 runs gave figures; 1 stopped without one." in text
+
+
+def test_run_without_figures_or_a_stop_fails(tmp_path):
+    folder = sample_folder(tmp_path, [0.1, 0.3])
+    broken = folder / "spec" / "asymmetry" / "tt_sample_3"
+    broken.mkdir()
+    (broken / "run.log").write_text("Error on line 12\n")
+    with pytest.raises(records.RecordError):
+        records.run_figures(folder, "asymmetry", ["asymmetry_pct"])
+
+
+def test_runs_put_corners_before_samples(tmp_path):
+    folder = sample_folder(tmp_path, [0.1, 0.3])
+    for corner in ("fast_hot", "tt", "slow_cold"):
+        run = folder / "spec" / "asymmetry" / corner
+        run.mkdir()
+        (run / "post.log").write_text("asymmetry_pct = 0.2\n")
+    rows = records.run_figures(folder, "asymmetry", ["asymmetry_pct"])
+    assert [run for run, _, _ in rows] == ["tt", "slow_cold", "fast_hot", "tt_sample_1", "tt_sample_2"]
