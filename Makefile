@@ -68,6 +68,7 @@ mismatch-offset: setup
 # result tables of a whole `signoff run signoff/energy.toml` (CI's), every run listed, stopped ones too
 RUN ?= build/signoff/energy
 records: setup
+	$(PYTHON) -m energy.records corners $(RUN) doc/results/ci_corners.rst --title "Rows of the run, every corner"
 	$(PYTHON) -m energy.records runs $(RUN) tones doc/results/ci_tones.rst --title "Tones bench, every corner" \
 		--figures error_pct,tone_error_pct,channel_gain_error_pct,gain_dc,power_uw,quiet_power_uw
 	$(PYTHON) -m energy.records runs $(RUN) transfer doc/results/ci_transfer.rst --title "Transfer bench, every corner" \

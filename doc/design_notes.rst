@@ -114,10 +114,21 @@ Timestep too small at comparator decisions
 
    Fix kept: the chopper reaches in and vcm through long NMOS devices held on from vdd. They
    carry no DC current, as the rhigh segments did not. On the CI decks this ran the five decision
-   cases. asymmetry seeds 2 and 6, delay at slow_cold and transfer at slow_cold still stopped,
-   as before. The channel drawn this way passes DRC and LVS, and its extracted delay stays at
-   4.10, 3.53 and 4.81 µs. This stays open: the rows that have no value in the CI run are in
-   signoff/pending, with their best figures.
+   cases. The channel drawn this way passes DRC and LVS, and its extracted delay stays at 4.10,
+   3.53 and 4.81 µs. The next CI run, of that design, stopped the same three slow_cold runs at the
+   same times (tones 2.499 ms, transfer 3.430 ms, delay 0.859 ms). It stopped only one of thirty
+   cmp_offset seeds (seed 14, 0.257 ms), where three had stopped before. It stopped six of ten
+   asymmetry seeds, one more than before: seeds 2, 4, 7 and 9 at the chop edge at 4.639 ms, and
+   seeds 6 and 10 at the zero crossing at 2.857 ms.
+
+   The stop at the same chop edge in four seeds pointed at the quiet channels b and c, whose
+   rectifier flip input fills when its 2 nA standing current is smaller than the transconductor
+   output's error (see Pedestal under mismatch). A trial with five times the standing current,
+   and no matched pedestal source, ran seed 2 past that edge to 4.8 ms. This trial is not the
+   design: without a matched source the extra current would add to every channel's output.
+   The larger standing current with its matched source is the next step, for the pedestal and
+   for these stops. Until then, the rows that have no value in the CI run are in signoff/pending,
+   with their best figures.
 
 Kick on the comparator inputs
    The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
@@ -152,7 +163,9 @@ Pedestal under mismatch (open)
    2 nA, and one transconductor output's instantaneous error is a few nA in most seeds, so at a
    quiet input the flip input loses its bias and fills, and at each chop edge the charge on the
    output node moves to the summing input. The error is one-sided. The fix in view is a larger
-   standing current with a pedestal source matched to it; it was not made in this revision.
+   standing current with a pedestal source matched to it; it was not made in this revision. A
+   trial with five times the standing current also ran an asymmetry seed past a chop edge at
+   which ngspice had stopped it (see Timestep too small at comparator decisions).
 
 Comparator
 ----------

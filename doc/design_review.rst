@@ -44,7 +44,7 @@ the extracted channel in the whole unit). Runs that were not made are said so.
      - risks comparator_offset_sigma
      - ±15 mV triangle, the offset as the mean of both trips, and a sample without both trips is
        a failed measurement.
-     - cmp_offset.sp at tt over 30 seeds in the CI run: sigma 1.03 mV, every sample with both trips. tests/test_measure.py::test_record_with_one_trip_fails passes.
+     - cmp_offset.sp at tt over 30 seeds in an earlier CI run (first comparator): sigma 1.03 mV, every sample with both trips. In the CI run of the final design: 1.11 mV over 29 seeds, each with both trips; seed 14 stopped. tests/test_measure.py::test_record_with_one_trip_fails passes.
    * - DR5
      - A dump node made from a sinking replica cannot source the unselected output, collapses by
        about 1.2 V and recharges 50 to 150 fF at every swap (−2.8 % at 20 mV).
@@ -113,8 +113,10 @@ seeds. The findings R3 to R8 came out of that reading.
        input-referred error from about 11 to about 4.5 mV sigma (gm_dc.sp, 8 seeds).
      - asymmetry.sp with channel a alone, mismatch seeds of the schematic at tt with an
        8.192 kHz clock and the first comparator: 0.16 and 0.027 % (worst single period 0.51 and
-       0.12 %); two more seeds stopped at a decision under looser tolerances. The 10-sample row asymmetry_mismatch in
-       CI and the 30-seed target: see the README. dc_offset.sp over 30 seeds (schematic,
+       0.12 %); two more seeds stopped at a decision under looser tolerances. CI run of the
+       final design (schematic, 4.096 kHz): 0.099, 0.356, 0.259 and 0.092 % in the four of ten
+       seeds that ran; ngspice stopped the other six, so asymmetry_mismatch is pending. The
+       30-seed run was not made. dc_offset.sp over 30 seeds (schematic,
        8.192 kHz): unit offset 0.0015 to 0.0034 mV (unchopped −12.5 to +5.8 mV); 0 mV pedestal
        −1.8 to +10.1 mV, 24 seeds outside the ±1 mV aim (unchopped −12 to +60 mV), still open.
    * - R4
@@ -140,15 +142,17 @@ seeds. The findings R3 to R8 came out of that reading.
      - The comparator's output stage is bounded at balance (self-biased buffer, follower and
        switch), and the power figure is the larger of the tones' mean and a quiet interval with
        every input exactly at the common mode.
-     - tones.sp at tt on the schematic: 9.35 µW with the quiet interval (234 µW with the first
-       comparator). Other corners: in CI. startup.sp at tt with b and c at exactly zero: 2.79 µA of supply (48.5 µA
-       before).
+     - tones.sp in the CI run (schematic): 9.35 µW at tt with the quiet interval (quiet mean
+       9.20 µW; 234 µW with the first comparator), 11.0 µW at fast_hot; slow_cold stopped
+       at 2.499 ms and gave no figure. startup.sp with b and c at exactly zero: 2.79, 2.51 and 2.97 µA of
+       supply at tt, slow_cold and fast_hot (48.5 µA at tt before).
    * - R7
      - The comparator's output buffer was a bias-fed PMOS stage, not the self-biased buffer.
      - the specification's buffer and its start-up row are not shown
      - A self-biased (Bazes type) buffer whose tails are driven from its own output, followed by a
        level-shifting follower, a switch and an inverter.
-     - startup.sp at tt (schematic): 2.51 µs at both polarities. On a copy patched with
+     - startup.sp in the CI run (schematic): 3.60, 5.83 and 2.12 µs at tt, slow_cold and
+       fast_hot, both polarities starting. On a copy patched with
        tests/cases/startup_dead_loop.patch (the buffer's tail held off) the bench fails with
        "q_a never settles low".
    * - R8

@@ -45,36 +45,43 @@ means are not smoothed. Figures taken at DC are averaged over whole chop periods
 
 ## Results
 
-The figures below come from the runs named in each row, simulated with ngspice 45 and the kit's
-sg13_hv models. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, resistors and
-capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs). The design changed during this revision
-(chopper, comparator buffer, clock rate, extraction), so the rows come from several runs, and
-each run is named with its netlist and clock. A full `signoff run signoff/energy.toml` of the
-final design (schematic unit, 4.096 kHz) was not completed in this revision. In the last
-`.ci/run` on a clean clone, `signoff/channel.toml` ended SIGNOFF PASS, but the transfer bench of
-the whole unit stopped at slow_cold with "Timestep too small" at a decision of the new comparator
-(see the design notes, Timestep too small at comparator decisions), so the unit's CI run does not
-pass yet. CI makes that run on every landing, and
-`build/signoff/energy/spec/values.csv` then feeds `python3 -m energy.records corners`.
+The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit c578a4f,
+the design as it stands; later commits change only documents, the pending list and the table
+generator). It ran `signoff run` on both configurations with ngspice 45 and the kit's sg13_hv
+models: the whole unit on its schematic at a 4.096 kHz chop clock, and the drawn channel alone
+extracted. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, resistors and
+capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs). `signoff/channel.toml` ended SIGNOFF PASS.
+`signoff/energy.toml` did not pass, because ngspice stopped eleven of its runs with "Timestep
+too small": tones, transfer and delay at slow_cold, six of the ten asymmetry seeds and one of
+the thirty cmp_offset seeds. Those rows are in `signoff/pending` as unmet, with their best
+figures (see the design notes, Timestep too small at comparator decisions). With those rows
+listed, the verdict is SIGNOFF OPEN, not PASS. Every run's figures, and the stop of each run
+that gave none, are in the tables in `doc/results/ci_*.rst`. `make records RUN=<run folder>`
+generates them from that run's folder.
 
-| Row (bench) | Limit | Figure | Run and netlist | Status |
-|---|---|---|---|---|
-| function_typical, function (tones) | ≤ 2 % | 0.028 % at tt (gains of a, b, c 1.027 V/V each) | `signoff sim` tones, tt, schematic, 8.192 kHz | met at tt; other corners in CI |
-| power, larger of tones and quiet (tones) | ≤ 15 µW | 9.35 µW at tt | same run | met |
-| transfer (transfer) | ≤ 3 % | 0.70 % at tt, worst at 10 mV; gain 1.027 V/V | `signoff sim` transfer, tt, schematic, first comparator, 8.192 kHz, 3-period bench | met at tt |
-| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | see the next row and CI | | in CI |
-| asymmetry_mismatch, 10 seeds | ≤ 1.5 % each | see *Mismatch* below | | in CI |
-| comparator_delay (delay) | ≤ 5 µs | 1.98 µs at tt on the schematic; 4.31 µs at tt in the unit with the first comparator extracted | `energy.spice` delay, tt, schematic; `signoff sim` delay, extracted | met at tt |
-| comparator_delay on the channel alone (channel_delay) | ≤ 5 µs | 4.10, 3.53 and 4.81 µs | `signoff run signoff/channel.toml`, extracted, 8.192 kHz | met, SIGNOFF PASS |
-| comparator_offset_sigma, 30 seeds (cmp_offset) | ≤ 2 mV | not rerun in this revision (1.03 mV with the first comparator) | | in CI |
-| unit_offset (dc_offset) | ≤ 1 mV | see *Mismatch* below | | in CI |
-| output_stability (stability) | ≥ 45° | 63.8°, 72.0° and 57.9° at tt, slow_cold and fast_hot | `energy.spice` stability.sp, two-deep OTA load | met |
-| buffer_startup (startup) | ≤ 100 µs | 2.51 µs at tt, both polarities; supply 2.79 µA with b and c at exactly zero | `signoff sim` startup, tt, schematic | met at tt |
-| model_agreement, model_dynamic_range (model) | ≤ 1 %, ≥ 40 dB | no figure | | pending: model bench not built |
+| Row (bench) | Limit | tt | slow_cold | fast_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical, function (tones) | ≤ 2 % | 0.0097 % | stopped at 2.499 ms | 0.0069 % | schematic | function_typical met; function pending |
+| power, larger of tones and quiet (tones) | ≤ 15 µW at tt | 9.35 µW (quiet 9.20) | stopped | 11.0 µW (quiet 10.7) | schematic | met |
+| transfer (transfer) | ≤ 3 % | 1.34 %, gain 1.034 V/V | stopped at 3.430 ms | 2.18 %, gain 0.956 V/V | schematic | pending |
+| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | 0.049 % | 0.042 % | 0.0046 % | schematic | met; asymmetry_typical (≤ 0.3 %) met |
+| asymmetry_mismatch, 10 seeds at tt | ≤ 1.5 % each | 0.099, 0.356, 0.259, 0.092 % in seeds 1, 3, 5, 8; six seeds stopped | | | schematic | pending |
+| comparator_delay (delay) | ≤ 5 µs | 1.98 µs | stopped at 0.859 ms | 2.46 µs | schematic | pending |
+| comparator_delay, channel alone (channel_delay) | ≤ 5 µs | 4.10 µs | 3.53 µs | 4.81 µs | extracted | met, SIGNOFF PASS |
+| comparator_offset_sigma, 30 seeds at tt (cmp_offset) | ≤ 2 mV | 1.11 mV over 29 seeds (−1.62 to +2.49 mV); seed 14 stopped | | | schematic | pending |
+| unit_offset (dc_offset) | ≤ 1 mV | 0.0022 mV | 0.0024 mV | 0.0021 mV | schematic | met |
+| output_stability (stability) | ≥ 45° | 63.8° | 72.0° | 57.9° | schematic | met |
+| buffer_startup (startup) | ≤ 100 µs | 3.60 µs | 5.83 µs | 2.12 µs | schematic | met |
+| model_agreement, model_dynamic_range (model) | ≤ 1 %, ≥ 40 dB | no figure | | | | pending: model bench not built |
+
+At an exactly balanced input (b and c at the common mode, startup bench), the whole unit draws
+2.79, 2.51 and 2.97 µA at tt, slow_cold and fast_hot. The 0 mV pedestal of dc_offset.sp at
+nominal is 0.35, 0.32 and 0.49 mV.
 
 The planted fault `tests/faults/unequal_beta.patch` (one cross-coupled decision device with a
-second unit in series) is aimed at comparator_delay, and the layout fault
-`tests/faults/cross_gate_on_drain_track.patch` at the channel's LVS, which caught it.
+second unit in series) is aimed at comparator_delay. In this run it could catch nothing, because
+comparator_delay already has no figure at slow_cold without it, so it is pending too. The layout
+fault `tests/faults/cross_gate_on_drain_track.patch` is aimed at the channel's LVS, which caught it.
 
 ### Mismatch
 
@@ -82,21 +89,23 @@ Every matched path has a fixed-seed mismatch run. The runs and their spreads so 
 
 | Figure | Seeds | Spread | Run and netlist | Aim or limit |
 |---|---|---|---|---|
-| unit_offset, ±20 mV DC | 30 | 0.0015 to 0.0034 mV (unchopped: −12.5 to +5.8 mV over 16 seeds) | `make mismatch-offset`, schematic, 8.192 kHz, table in `doc/results/mismatch_offset.rst` | aim 1 mV: met in every seed |
+| asymmetry_mismatch, channel a alone | 10 | 0.092 to 0.356 % in the 4 seeds that ran (worst single period 1.69 %, in seed 3); 6 seeds stopped | the CI run above, schematic, 4.096 kHz, `doc/results/ci_asymmetry.rst` | limit 1.5 % each, aim 0.5 % |
+| comparator_offset_sigma | 30 | sigma 1.11 mV, mean −0.025 mV, −1.62 to +2.49 mV over 29 seeds; seed 14 stopped | same, `doc/results/ci_cmp_offset.rst` | limit 2 mV |
+| unit_offset, ±20 mV DC | 30 | 0.0015 to 0.0034 mV (unchopped: −12.5 to +5.8 mV over 16 seeds) | `make mismatch-offset`, schematic, 8.192 kHz, rhigh isolation, `doc/results/mismatch_offset.rst` | aim 1 mV: met in every seed |
 | 0 mV pedestal | 30 | −1.8 to +10.1 mV, mean 3.1 mV, sigma 2.8 mV; 24 seeds outside ±1 mV (unchopped: −12 to +60 mV) | same run | aim ±1 mV: missed |
-| asymmetry, channel a alone | 2 | 0.16 and 0.027 % (worst single period 0.51 and 0.12 %, 3-period 0.045 and 0.009 %) | `energy.spice` asymmetry.sp, schematic, first comparator, 8.192 kHz | limit 1.5 %, aim 0.5 % |
-| asymmetry_mismatch, channel a alone | 10 | in CI on every landing | `signoff run signoff/energy.toml`, schematic, 4.096 kHz | limit 1.5 % each |
-| comparator_offset_sigma | 30 | in CI on every landing (1.03 mV with the first comparator) | same | limit 2 mV |
 | transconductor input-referred error | 8 | about 4.5 mV sigma, from about 11 mV with the first mirrors | gm_dc.sp, schematic | chopped away |
 | OTA output offset | 16 | 1.24 mV sigma, from 1.48 mV | iv_dc.sp, schematic | about 6 % of the 10 mV point at one sigma |
 
 The 30-seed asymmetry run (`make mismatch-asymmetry`) and the 10-seed transfer run
-(`make mismatch-transfer`) were not run in this revision, because one extracted asymmetry sample
-takes about 20 CPU minutes. The pedestal comes mostly from the rectifier's flip input, whose 2 nA
-standing current is smaller than the instantaneous error of one transconductor output in most
-seeds: at a quiet input the flip input then fills, and its charge moves to the summing input at
-each chop edge. It is one-sided, which is why its mean is 3 mV. A larger standing current with a
-matched pedestal source is the fix in view.
+(`make mismatch-transfer`) were not run in this revision. In the CI run, six of ten asymmetry
+seeds already stopped, and one asymmetry seed costs about 10 CPU minutes. The pedestal comes
+mostly from the rectifier's flip input, whose 2 nA standing current is smaller than the
+instantaneous error of one transconductor output in most seeds. At a quiet input the flip input
+then fills, and its charge moves to the summing input at each chop edge. It is one-sided, which
+is why its mean is 3 mV. A larger standing current with a matched pedestal source is the fix in
+view. With a five times larger standing current and no matched source (a trial, not the design),
+asymmetry seed 2 ran past the chop edge at 4.639 ms where the CI run stopped it. The design notes
+give the details.
 
 ### Corner crossings
 
@@ -118,17 +127,19 @@ comparator buffer.
 
 ### CPU time
 
-User CPU seconds of one ngspice run at tt on a shared 8-core machine. The longest run is over
-the 10 CPU-minute target, because every chop edge costs the simulator 100 to 200 time points
-and the extracted channel about doubles the cost again.
+The CI run above took 56 min of wall time and 382 CPU minutes on 8 cores, with one ngspice
+thread a run. The longest run is tones at tt: 30.5 min, which is over the 10 CPU-minute target,
+because every chop edge costs the simulator 100 to 200 time points. Wall times of single runs in
+that CI run, eight at a time on the 8 cores:
 
-| Bench | Simulated time | Schematic, 8.192 kHz | Extracted channel |
+| Bench | Simulated time | Schematic unit, 4.096 kHz | Extracted channel in the unit |
 |---|---|---|---|
-| tones | 18.5 ms (17.55 ms then) | 1,649 s | not completed (estimated 45 to 60 min at 4.096 kHz) |
-| transfer | 11.4 ms (17.15 ms then) | 1,093 s | not completed |
-| asymmetry | 5.75 ms | about 270 s per mismatch sample | over 20 CPU min at 8.192 kHz |
-| delay | 3.5 ms | 326 s | 495 s (first comparator) |
-| startup | 2 × 0.3 ms | 152 s | not measured |
+| tones | 18.5 ms | 1,828 s at tt, 1,695 s at fast_hot | not run (estimated 45 to 60 min) |
+| transfer | 11.4 ms | 854 s at tt | not run |
+| asymmetry | 5.75 ms | 946 s at tt, about 600 s a mismatch seed | over 20 CPU min at 8.192 kHz (earlier trial) |
+| delay | 3.5 ms | 324 s at tt | 495 s (first comparator, earlier trial) |
+| cmp_offset | 1 ms | about 190 s a seed | not run |
+| startup | 2 × 0.3 ms | 200 s at tt | not run |
 
 ## Sign-off
 
@@ -156,8 +167,9 @@ which the sizes were taken), `make layout` (the channel's GDS in `build/layout/`
 `make crossings` (each block's shortest bench at the corner crossings, with its table in
 `doc/results/crossings.rst`), the mismatch runs `make mismatch-asymmetry` (30 seeds),
 `make mismatch-transfer` (10 seeds) and `make mismatch-offset` (30 seeds), each of which writes its
-table in `doc/results/`, and `make ci` (tables and layout, then `signoff run` on every
-configuration in `signoff/`). CI runs `.ci/run`, which calls `make test` and `make ci`.
+table in `doc/results/`, `make records RUN=<run folder>` (the tables `doc/results/ci_*.rst` of every
+run of a whole `signoff run signoff/energy.toml`, stopped runs included), and `make ci` (tables and
+layout, then `signoff run` on every configuration in `signoff/`). CI runs `.ci/run`, which calls `make test` and `make ci`.
 
 ## Channel layout
 
@@ -180,13 +192,13 @@ channel alone with the bias bank, one summing-mirror input and the unit's chop c
 
 ![Channel layout](doc/images/channel_layout.png)
 
-| Figure | Value (`signoff run signoff/channel.toml`, extracted channel) |
+| Figure | Value (`signoff run signoff/channel.toml` in the CI run above, extracted channel) |
 |---|---|
-| size | 279 × 222 µm (61,900 µm²) |
+| size | 279 × 221 µm (61,720 µm²) |
 | DRC (kit deck) | no violation |
 | LVS | match, 198 devices and 145 nets |
-| wiring capacitance (`channel.wiring_fF`) | 2,050 fF |
-| comparator_delay at tt, slow_cold, fast_hot | 4.10, 3.53 and 4.81 µs (at most 5 µs; 2.42 µs on the schematic at fast_hot) |
+| wiring capacitance (`channel.wiring_fF`) | 2,040 fF |
+| comparator_delay at tt, slow_cold, fast_hot | 4.10, 3.53 and 4.81 µs (at most 5 µs; 2.46 µs in the whole unit on the schematic at fast_hot) |
 | layout fault `cross_gate_on_drain_track` | caught by LVS |
 
 The drawn blocks carry no estimated wire loads, since the extraction gives their wiring. The
