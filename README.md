@@ -54,8 +54,10 @@ capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs). `signoff/channel.toml` en
 `signoff/energy.toml` did not pass, because ngspice stopped eleven of its runs with "Timestep
 too small": tones, transfer and delay at slow_cold, six of the ten asymmetry seeds and one of
 the thirty cmp_offset seeds. Those rows are in `signoff/pending` as unmet, with their best
-figures (see the design notes, Timestep too small at comparator decisions). With those rows
-listed, the verdict is SIGNOFF OPEN, not PASS. Every run's figures, and the stop of each run
+figures (see the design notes, Timestep too small at comparator decisions). A second `.ci/run`
+on a clean clone of commit cd7c41a, which adds those pending rows, stopped the same eleven runs
+at the same times. It ended SIGNOFF PASS for the channel and SIGNOFF OPEN for the unit, so CI
+passes (55 min of wall time). SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is. Every run's figures, and the stop of each run
 that gave none, are in the tables in `doc/results/ci_*.rst`. `make records RUN=<run folder>`
 generates them from that run's folder.
 
