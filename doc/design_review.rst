@@ -134,7 +134,8 @@ seeds. The findings R3 to R8 came out of that reading.
        tones' error and the largest departure of one channel's gain from the mean gain.
      - tones.sp at tt on patched copies (tests/cases): dead channel b 100.0 %, halved channel a
        40.0 %, against 0.051 % unpatched. The crossed channel c stopped with "Timestep too small"
-       at the tones' start and gave no figure. tests/test_post.py covers all nine cases.
+       at the tones' start and gave no figure, and again on the final design (2.499 ms at tt),
+       so it stays a listed miss. tests/test_post.py covers all nine cases.
    * - R6
      - With its input exactly at zero the comparator settled at balance and its output inverter
        drew 23.7 µA at tt.
