@@ -91,6 +91,7 @@ Every matched path has a fixed-seed mismatch run. The runs and their spreads so 
 
 | Figure | Seeds | Spread | Run and netlist | Aim or limit |
 |---|---|---|---|---|
+| asymmetry, channel a alone | 30 | 0.008 to 0.467 %, mean 0.149 %, sigma 0.138 % in the 16 seeds that ran, every one within the 0.5 % aim (worst single period 2.19 %); 14 seeds stopped | `make mismatch-asymmetry` (its table written by the records line of that target after signoff sim returned an error for the stopped seeds), schematic, 4.096 kHz, `doc/results/mismatch_asymmetry.rst` | limit 1.5 % each, aim 0.5 % |
 | asymmetry_mismatch, channel a alone | 10 | 0.092 to 0.356 % in the 4 seeds that ran (worst single period 1.69 %, in seed 3); 6 seeds stopped | the CI run above, schematic, 4.096 kHz, `doc/results/ci_asymmetry.rst` | limit 1.5 % each, aim 0.5 % |
 | comparator_offset_sigma | 30 | sigma 1.11 mV, mean −0.025 mV, −1.62 to +2.49 mV over 29 seeds; seed 14 stopped | same, `doc/results/ci_cmp_offset.rst` | limit 2 mV |
 | unit_offset, ±20 mV DC | 30 | 0.0015 to 0.0034 mV (unchopped: −12.5 to +5.8 mV over 16 seeds) | `make mismatch-offset`, schematic, 8.192 kHz, rhigh isolation, `doc/results/mismatch_offset.rst` | aim 1 mV: met in every seed |
@@ -98,9 +99,8 @@ Every matched path has a fixed-seed mismatch run. The runs and their spreads so 
 | transconductor input-referred error | 8 | about 4.5 mV sigma, from about 11 mV with the first mirrors | gm_dc.sp, schematic | chopped away |
 | OTA output offset | 16 | 1.24 mV sigma, from 1.48 mV | iv_dc.sp, schematic | about 6 % of the 10 mV point at one sigma |
 
-The 30-seed asymmetry run (`make mismatch-asymmetry`) and the 10-seed transfer run
-(`make mismatch-transfer`) were not run in this revision. In the CI run, six of ten asymmetry
-seeds already stopped, and one asymmetry seed costs about 10 CPU minutes. The pedestal comes
+The 10-seed transfer run (`make mismatch-transfer`) was not run in this revision. In the
+30-seed asymmetry run, ngspice stopped 14 seeds, so it does not show the 30-seed target met. The pedestal comes
 mostly from the rectifier's flip input, whose 2 nA standing current is smaller than the
 instantaneous error of one transconductor output in most seeds. At a quiet input the flip input
 then fills, and its charge moves to the summing input at each chop edge. It is one-sided, which
