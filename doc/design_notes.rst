@@ -126,9 +126,27 @@ Timestep too small at comparator decisions
    output's error (see Pedestal under mismatch). A trial with five times the standing current,
    and no matched pedestal source, ran seed 2 past that edge to 4.8 ms. This trial is not the
    design: without a matched source the extra current would add to every channel's output.
-   The larger standing current with its matched source is the next step, for the pedestal and
-   for these stops. Until then, the rows that have no value in the CI run are in signoff/pending,
-   with their best figures.
+   Fix kept: the flip input's standing current is 10 nA (five replica source units instead of
+   one), and the summing mirror's pedestal source has 15 units instead of 3 to match it. Rerun
+   from the same CI decks with this change, asymmetry seeds 2, 4, 6, 7 and 9 ran to the end (0.19,
+   0.28, 0.42, 0.06 and, for seed 9, see the CI run), and every flip input stayed near 0.62 V
+   after start-up in cmp_offset seed 14, where channel c's had filled to 1.9 V before.
+
+   The decision stops stayed. On the same decks with the fix, cmp_offset seed 14 still stopped at
+   0.257 ms (channel a's decision circuit leaving balance on the slow ramp), transfer at
+   slow_cold at 1.144 ms (all three level shifts tripping together), tones at slow_cold at
+   2.500 ms (where all three inputs leave the common mode together), delay at slow_cold at
+   2.001 ms, and asymmetry seed 10 at 0.573 ms (channel a's zero crossing). Every one of these is a
+   comparator passing through the high-gain middle of its equal-beta decision circuit. Changes
+   that only move the trajectory cure single cases and not the set: the transconductor's rhigh
+   segments with no mismatch (mm_ok = 0), or gmin = 1e-10, ran cmp_offset seed 14; ideal
+   resistors in the transconductor ran seed 14, asymmetry seed 10 and transfer at slow_cold, but
+   tones at slow_cold stopped at 2.499 ms and delay at slow_cold at 3.144 ms. abstol = 1e-12,
+   reltol = 1e-3 or 1e-5, itl4 = 100, the trapezoidal method and no rshunt all stopped seed 14
+   within 0.4 µs of the same time. Holding the quiet channels b and c 0.5 mV off balance in the
+   delay deck at slow_cold did not help either (stopped at 0.859 ms), so the quiet comparators,
+   which sit exactly balanced at the nominal corners, are not the cause. The rows that have no
+   value in the CI run stay in signoff/pending with their best figures.
 
 Kick on the comparator inputs
    The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
@@ -156,16 +174,19 @@ F − S offset
    and the rectifier's replica did not. Fix: the replica and the standing sink use the same
    strings as the summing input, giving +5 to +11 mV (rectifier_dc.sp).
 
-Pedestal under mismatch (open)
+Pedestal under mismatch
    With the transconductor chopped, the unit offset at ±20 mV stayed within 0.0034 mV over 30
    seeds, but the 0 mV pedestal spread from −1.8 to +10.1 mV (mean 3.1 mV, dc_offset.sp with
-   make mismatch-offset, schematic, 8.192 kHz). The flip input carries a standing current of only
+   make mismatch-offset, schematic, 8.192 kHz). The flip input carried a standing current of only
    2 nA, and one transconductor output's instantaneous error is a few nA in most seeds, so at a
-   quiet input the flip input loses its bias and fills, and at each chop edge the charge on the
-   output node moves to the summing input. The error is one-sided. The fix in view is a larger
-   standing current with a pedestal source matched to it; it was not made in this revision. A
-   trial with five times the standing current also ran an asymmetry seed past a chop edge at
-   which ngspice had stopped it (see Timestep too small at comparator decisions).
+   quiet input the flip input lost its bias and filled, and at each chop edge the charge on the
+   output node moved to the summing input. The error was one-sided. Fix: 10 nA of standing
+   current, with a 15-unit pedestal source matched to the three flip copies through the 2:1
+   mirrors. The pedestal at tt went from 0.35 to 0.27 mV (dc_offset.sp). Its spread over 30
+   seeds is in the mismatch record (Mismatch in the README). A larger standing current cuts the
+   fill but adds its own mismatch to the pedestal: through the 4.5 MΩ Rf, 1.5 % between the
+   15 nA of flip copies and the pedestal source moves the pedestal by 1 mV. So 10 nA was taken,
+   the smallest step that ended the fills seen on the rerun decks.
 
 Comparator
 ----------

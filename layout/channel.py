@@ -560,7 +560,8 @@ def rectifier(sheet, net, gap):
     pmos = sheet.row(net, "vdd ib vg fd iout q qb")
     for index in range(10):
         pmos.mos("p", 1, 10, "ib", "ib", "vdd", "vdd")
-    pmos.mos("p", 1, 10, "vg", "ib", "vdd", "vdd")
+    for index in range(5):
+        pmos.mos("p", 1, 10, "vg", "ib", "vdd", "vdd")
     for index in range(2):
         pmos.mos("p", 2, 10, "fd", "fd", "vdd", "vdd")
         pmos.mos("p", 2, 10, "iout", "fd", "vdd", "vdd")
