@@ -182,11 +182,19 @@ Pedestal under mismatch
    quiet input the flip input lost its bias and filled, and at each chop edge the charge on the
    output node moved to the summing input. The error was one-sided. Fix: 10 nA of standing
    current, with a 15-unit pedestal source matched to the three flip copies through the 2:1
-   mirrors. The pedestal at tt went from 0.35 to 0.27 mV (dc_offset.sp). Its spread over 30
-   seeds is in the mismatch record (Mismatch in the README). A larger standing current cuts the
-   fill but adds its own mismatch to the pedestal: through the 4.5 MΩ Rf, 1.5 % between the
-   15 nA of flip copies and the pedestal source moves the pedestal by 1 mV. So 10 nA was taken,
-   the smallest step that ended the fills seen on the rerun decks.
+   mirrors. The pedestal at tt went from 0.35 to 0.27 mV (dc_offset.sp). A larger standing
+   current ends the fill but adds its own mismatch to the pedestal: through the 4.5 MΩ Rf, 1.5 %
+   between the 15 nA of flip copies and the pedestal source moves the pedestal by 1 mV. So 10 nA
+   was taken, the smallest step that ended the fills seen on the rerun decks.
+
+   Over 30 seeds (make mismatch-offset, schematic, 4.096 kHz) the pedestal now spreads from −5.1
+   to +7.9 mV, mean 0.85 mV and sigma 3.1 mV. The one-sided part is gone, but the spread is no
+   smaller, and 24 seeds are still outside the ±1 mV aim (open). What is left is the match of
+   the 15 nA pedestal source against the three flip inputs' standing currents, which come from
+   four different branches of the bias bank. The summing mirror alone leaves 31 pA at tt and
+   48 pA at ff, 3.6 V, 85 °C with wcs passives (sum_mirror_dc.sp), because the pedestal source
+   has no cascode. Deriving the pedestal from the rectifiers' own bias branches, or a trim, is
+   the next step.
 
 Comparator
 ----------

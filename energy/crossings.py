@@ -63,8 +63,8 @@ BLOCKS = [
          "3 % of the 10 mV mean of isum"),
     ]),
     ("sum_mirror", "tb/blocks/sum_mirror_dc.sp", [
-        ("ratio at 2 nA", "", lambda f: f["ratio_2n"], None, None, None),
-        ("ratio change to 70 nA", "%", lambda f: 100 * (f["ratio_70n"] / f["ratio_2n"] - 1), -1, 1,
+        ("ratio at 10 nA", "", lambda f: f["ratio_10n"], None, None, None),
+        ("ratio change to 70 nA", "%", lambda f: 100 * (f["ratio_70n"] / f["ratio_10n"] - 1), -1, 1,
          "bottom devices in saturation"),
         ("residue", "pA", lambda f: 1e12 * f["residue_a"], -40, 40, "3 % of the 10 mV mean of isum"),
         ("s at rest", "V", lambda f: f["s_rest_v"], 0.3, 1.3, "output window of the transconductor"),

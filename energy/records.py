@@ -93,7 +93,7 @@ def run_table(rows, names, title, source, spread=True):
     for run, values, stop in rows:
         lines.append(f"   * - {run}")
         if values is None:
-            lines += [f"     - {stop}"] + ["     - "] * (len(names) - 1)
+            lines += [f"     - {stop}"] + ["     - no figure"] * (len(names) - 1)
         else:
             lines += [f"     - {value:.4g}" for value in values]
     measured = [values for _, values, _ in rows if values is not None]
@@ -135,14 +135,14 @@ def corner_table(values, corners, title, source):
         lines.append(f"   * - {name}")
         for corner in corners:
             found = [value for _, where, value, *_ in mine if where == corner]
-            lines.append(f"     - {found[0]:.4g}" if found else "     - ")
+            lines.append(f"     - {found[0]:.4g}" if found else "     - no value")
         samples = [value for _, where, value, *_ in mine if "sample" in where]
         if len(samples) >= 2:
             mean, sigma, least, greatest = summary(samples)
             lines.append(f"     - {len(samples)}: mean {mean:.4g}, sigma {sigma:.3g}, "
                          f"{least:.4g} to {greatest:.4g}")
         else:
-            lines.append("     - ")
+            lines.append("     - none")
         lines += [f"     - {mine[0][3]}", f"     - {mine[0][4]}"]
     return "\n".join(lines) + "\n"
 

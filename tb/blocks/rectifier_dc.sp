@@ -15,8 +15,9 @@ Ibsum ibsum 0 20n
 Vq q 0 {vdd}
 Visum isum 0 1.5
 Vsense iout s_a 0
-Ib2 0 s_b 2n
-Ic 0 s_c 2n
+* b and c at rest carry their own flip inputs' standing current
+Ib2 0 s_b 10n
+Ic 0 s_c 10n
 
 Xgm vdd 0 inp inn ibgm outa outb gm
 Xrec vdd 0 outa outb q ibrec iout rectifier

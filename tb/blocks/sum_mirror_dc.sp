@@ -4,9 +4,10 @@
 
 Vdd vdd 0 {vdd}
 Ib ib 0 20n
-Ia 0 s_a 2n
-Ib2 0 s_b 2n
-Ic 0 s_c 2n
+* each input at rest carries its flip input's 10 nA standing current
+Ia 0 s_a 10n
+Ib2 0 s_b 10n
+Ic 0 s_c 10n
 Visum isum 0 1.5
 
 Xsum vdd 0 s_a s_b s_c isum ib sum_mirror
@@ -18,13 +19,13 @@ let residue = -i(Visum)
 echo "residue_a = $&residue"
 echo "s_rest_v = $&v(s_a)"
 
-* ratio from 2 to 70 nA on one input
-dc Ia 2n 70n 1n
+* ratio from 10 to 70 nA on one input
+dc Ia 10n 70n 1n
 let isink = -i(Visum)
 let ratio_small = (isink[8] - isink[0]) / 8n
-let ratio_large = (isink[68] - isink[60]) / 8n
-let s_top = v(s_a)[68]
-echo "ratio_2n = $&ratio_small"
+let ratio_large = (isink[60] - isink[52]) / 8n
+let s_top = v(s_a)[60]
+echo "ratio_10n = $&ratio_small"
 echo "ratio_70n = $&ratio_large"
 echo "s_70n_v = $&s_top"
 

@@ -94,38 +94,40 @@ Every matched path has a fixed-seed mismatch run. The runs and their spreads so 
 | asymmetry, channel a alone | 30 | 0.008 to 0.467 %, mean 0.149 %, sigma 0.138 % in the 16 seeds that ran, every one within the 0.5 % aim (worst single period 2.19 %); 14 seeds stopped | `make mismatch-asymmetry` (its table written by the records line of that target after signoff sim returned an error for the stopped seeds), schematic, 4.096 kHz, `doc/results/mismatch_asymmetry.rst` | limit 1.5 % each, aim 0.5 % |
 | asymmetry_mismatch, channel a alone | 10 | 0.092 to 0.356 % in the 4 seeds that ran (worst single period 1.69 %, in seed 3); 6 seeds stopped | the CI run above, schematic, 4.096 kHz, `doc/results/ci_asymmetry.rst` | limit 1.5 % each, aim 0.5 % |
 | comparator_offset_sigma | 30 | sigma 1.11 mV, mean −0.025 mV, −1.62 to +2.49 mV over 29 seeds; seed 14 stopped | same, `doc/results/ci_cmp_offset.rst` | limit 2 mV |
-| unit_offset, ±20 mV DC | 30 | 0.0015 to 0.0034 mV (unchopped: −12.5 to +5.8 mV over 16 seeds) | `make mismatch-offset`, schematic, 8.192 kHz, rhigh isolation, `doc/results/mismatch_offset.rst` | aim 1 mV: met in every seed |
-| 0 mV pedestal | 30 | −1.8 to +10.1 mV, mean 3.1 mV, sigma 2.8 mV; 24 seeds outside ±1 mV (unchopped: −12 to +60 mV) | same run | aim ±1 mV: missed |
+| unit_offset, ±20 mV DC | 30 | 0.0002 to 0.0027 mV (unchopped: −12.5 to +5.8 mV over 16 seeds) | `make mismatch-offset`, schematic, 4.096 kHz, 10 nA flip standing current, `doc/results/mismatch_offset.rst` | aim 1 mV: met in every seed |
+| 0 mV pedestal | 30 | −5.1 to +7.9 mV, mean 0.85 mV, sigma 3.1 mV; 24 seeds outside ±1 mV (with 2 nA standing current: −1.8 to +10.1 mV, mean 3.1 mV; unchopped: −12 to +60 mV) | same run | aim ±1 mV: missed |
 | transconductor input-referred error | 8 | about 4.5 mV sigma, from about 11 mV with the first mirrors | gm_dc.sp, schematic | chopped away |
 | OTA output offset | 16 | 1.24 mV sigma, from 1.48 mV | iv_dc.sp, schematic | about 6 % of the 10 mV point at one sigma |
 
-The 10-seed transfer run (`make mismatch-transfer`) was not run in this revision. In the
-30-seed asymmetry run, ngspice stopped 14 seeds, so it does not show the 30-seed target met. The pedestal comes
-mostly from the rectifier's flip input, whose 2 nA standing current is smaller than the
-instantaneous error of one transconductor output in most seeds. At a quiet input the flip input
-then fills, and its charge moves to the summing input at each chop edge. It is one-sided, which
-is why its mean is 3 mV. A larger standing current with a matched pedestal source is the fix in
-view. With a five times larger standing current and no matched source (a trial, not the design),
-asymmetry seed 2 ran past the chop edge at 4.639 ms where the CI run stopped it. The design notes
-give the details.
+The 30-seed asymmetry run was made before the flip input's standing current went from 2 to
+10 nA, and ngspice stopped 14 of its seeds, so it does not show the 30-seed target met. With
+2 nA, the flip input filled at a quiet input whenever one transconductor output's instantaneous
+error was larger, which made the pedestal one-sided (mean 3.1 mV) and stopped asymmetry seeds at
+chop edges. With 10 nA and a 15-unit pedestal source matched to it, the fill is gone and the
+pedestal's mean is 0.85 mV, but its sigma is 3.1 mV. It is now set by how well the pedestal
+source matches the three flip inputs' standing currents, which come from four branches of the
+bias bank. The design notes give the details and the next step.
 
 ### Corner crossings
 
 Outside CI, each block's shortest bench was run at the crossings that the ranges allow: ss at
 3.0 V and −40 °C with typical passives, ff at 3.0 V and 85 °C with bcs passives, and passives
-against transistors (ss, 3.0 V, −40 °C with bcs, and ff, 3.6 V, 85 °C with wcs). Every block works
-at each of them. The run was made with the first comparator and with the blocks' estimated wire
-loads (`make crossings`, table in `doc/results/crossings.rst`); it was not repeated for the new
-comparator buffer.
+against transistors (ss, 3.0 V, −40 °C with bcs, and ff, 3.6 V, 85 °C with wcs). The run was made
+on the design as it stands, with the self-biased comparator buffer and the 10 nA flip standing
+current (`make crossings`, schematic, table in `doc/results/crossings.rst`). Every block works at
+every crossing except the summing mirror at ff, 3.6 V, 85 °C with wcs passives, whose pedestal
+residue of −48 pA is over its 40 pA bound (3 % of the 10 mV mean of isum). That miss is listed
+here and in the design notes (Pedestal under mismatch), because the bound is the block bench's
+own and no row of the specification is judged at a crossing.
 
-| Block | Closest figure at a crossing | Limit |
+| Block | Closest figure at a crossing | Bound |
 |---|---|---|
 | chopper | both phases positive, ratio 1.000 | 0.9 to 1.1 |
 | transconductor | compression 0.65 % at ff, 3.0 V, 85 °C | 1.5 % |
-| rectifier | residue 11 pA at ff, 3.6 V, 85 °C with wcs | 40 pA |
-| summing mirror | input at 0.41 V at ff | 0.3 to 1.3 V |
-| IV converter | loop gain 84.3 dB, phase margin 61.2° at ff, 3.0 V, 85 °C | 80 dB, 45° |
-| comparator (first buffer) | 2.92 µs at ff, 3.6 V, 85 °C with wcs | 5 µs |
+| rectifier | residue 9.6 pA at ff, 3.6 V, 85 °C with wcs | 40 pA |
+| summing mirror | residue −48 pA at ff, 3.6 V, 85 °C with wcs (missed) | 40 pA |
+| IV converter | large-signal gain 86.3 dB, phase margin 54.9° at ff, 3.0 V, 85 °C | 80 dB, 45° |
+| comparator | 2.71 µs at ff, 3.6 V, 85 °C with wcs | 5 µs |
 
 ### CPU time
 
