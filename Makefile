@@ -7,7 +7,7 @@ BENCH ?= tones
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset records
+.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset records datasheet
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -84,6 +84,10 @@ records: setup
 		--figures offset_mv,pedestal_mv
 	$(PYTHON) -m energy.records runs $(RUN) startup doc/results/ci_startup.rst --title "Start-up bench, every corner" \
 		--figures time_us,supply_positive_ua,supply_negative_ua
+
+# the datasheet and its plots in doc/, from a whole run of signoff/energy.toml and the records
+datasheet: setup
+	$(PYTHON) -m energy.datasheet $(RUN)
 
 # channel layout, drawn with the kit's PCells
 KLAYOUT_KIT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
