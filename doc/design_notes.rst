@@ -402,3 +402,42 @@ Time step at the rectifier's F node
    transient then stopped with "Timestep too small" at the rectifier's F node at an input
    crossing, twice. The drawing was taken back to the passing one, so fast_hot keeps only about
    4 % of delay margin.
+
+Model
+-----
+
+Transimpedance beyond the output's range
+   At slow_cold (3.0 V, Rt 6.6 MΩ) the IV converter's output reaches its limit near
+   vout − vcm = 1 V within the 0 to 300 nA sweep of the model bench's IV deck. A cubic fitted over
+   the whole sweep bent the small-signal part, which showed as a false 31.6 mV offset and a
+   4.07 % model error. Fix: the model keeps the swept table, so it sees the limit only where a
+   signal reaches it, and takes Rt and the offset from the first 100 nA. The error is now
+   0.064 % (model bench, slow_cold).
+
+Comparator edge ahead of the input crossing
+   At fast_hot the comparator's −16 µV offset put q's rising edge 2.8 µs ahead of the 0.5 mV
+   input crossing, and the delay measurement, which searched only after the crossing, reported
+   a missed decision. Fix: the q edge is looked for between the neighbouring input crossings, so
+   a negative delay is measured, and the offset and skew are fitted from the rise − fall delays
+   against 1/slope.
+
+Dynamic range below the stretch row (open)
+   The model counts the whole-band output noise (a .noise estimate, 1 Hz to the IV converter's
+   −3 dB frequency, 0.42 mV rms at tt) in the error of each amplitude, because the detector
+   behind the unit compares the instantaneous vout. That puts the lower end of the 10 % range
+   near 4 mV, and the range at 37.3, 37.3 and 35.7 dB at tt, slow_cold and fast_hot against the
+   40 dB stretch row. With offsets and the pedestal alone it is 43.5 dB at tt. Noise taken on the
+   period mean instead would meet the row, but the detector does not average, so the whole-band
+   figure is kept.
+
+Model-moving fault
+   A flip mirror output with one of its two units left out was tried first. It moves the model
+   (flip ratio 0.50, gain 1.035 to 0.576 V/V, pedestal −40.7 mV at tt) but no row that runs clean
+   at every corner catches it: each half cycle carries the selected output and the flipped
+   unselected one, so a flip error is a gain and pedestal error, never asymmetry, and the
+   transfer row that would see it has no figure at slow_cold. The planted fault is therefore the
+   Miller capacitor of the IV converter connected to x instead of behind its nulling resistor
+   (tests/faults/miller_cap_on_x.patch). It moves the model's output band from 58.8 to 72.8 kHz,
+   its output noise from 0.42 to 0.58 mV rms and its dynamic range from 37.3 to 35.7 dB at tt,
+   and stability.sp gives 41.9, 39.6 and 43.7° of margin at tt, slow_cold and fast_hot against
+   the 45° of output_stability (63.1° at tt without it).

@@ -2,7 +2,7 @@ jalon-energy channel comparator delay: 10 mV at 875 Hz, the channel alone
 * The input starts at its positive peak, so the operating point finds the comparator decided.
 * Both inputs see the filter bank's 50 kOhm, and vcm has the 40 um MIM that decouples it in the unit.
 * The biases come from the real bias bank, whose 100 nA reference has its 100 MOhm || 0.5 pF source.
-* iout flows into one summing-mirror input held at vcm, as in the unit, with the other inputs idle at 2 nA.
+* iout flows into one summing-mirror input held at vcm, as in the unit, with the other inputs idle at 10 nA.
 * The chop clocks are the unit's complementary 4.096 kHz phases, drivers that follow vdd with 20 ns edges
 * through 2 kOhm each, so their edges couple into the inputs as they do in the unit.
 * The in and vcm columns are the filter bank's own voltages ahead of the 50 kOhm (sa and cm). At each chop
@@ -35,8 +35,8 @@ Rcm cm vcm 50k
 Xcvcm vcm 0 cap_cmim w=40u l=40u
 
 * summing input, its output held at the common mode of the output stage
-Isb vdd s_b 2n
-Isc vdd s_c 2n
+Isb vdd s_b 10n
+Isc vdd s_c 10n
 Xsum vdd 0 iout s_b s_c isum ib_sum sum_mirror
 Visum isum 0 1.5
 
