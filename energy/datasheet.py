@@ -653,10 +653,10 @@ def model_noise(run):
     model = run["folder"] / "spec" / "model"
     if model.is_dir():
         for corner in sorted((path for path in model.iterdir() if path.is_dir()), key=records.run_key):
-            for log in ("post.log", "run.log"):
+            for log in ("post.log", "run.log", "command.log"):
                 if (corner / log).exists():
                     for name, value in records.read_figures(corner / log).items():
-                        if "noise" in name:
+                        if "noise" in name or "band" in name:
                             found.setdefault(f"{name} at {corner.name}", (value, ""))
     return found, model.is_dir() or any(row.startswith("model") for row, *_ in run["values"])
 

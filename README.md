@@ -45,45 +45,64 @@ means are not smoothed. Figures taken at DC are averaged over whole chop periods
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit c578a4f,
-the design as it stands; later commits change only documents, the pending list and the table
-generator). It ran `signoff run` on both configurations with ngspice 45 and the kit's sg13_hv
-models: the whole unit on its schematic at a 4.096 kHz chop clock, and the drawn channel alone
-extracted. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, resistors and
-capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs). `signoff/channel.toml` ended SIGNOFF PASS.
-`signoff/energy.toml` did not pass, because ngspice stopped eleven of its runs with "Timestep
-too small": tones, transfer and delay at slow_cold, six of the ten asymmetry seeds and one of
-the thirty cmp_offset seeds. Those rows are in `signoff/pending` as unmet, with their best
-figures (see the design notes, Timestep too small at comparator decisions). A second `.ci/run`
-on a clean clone of commit cd7c41a, which adds those pending rows, stopped the same eleven runs
-at the same times. It ended SIGNOFF PASS for the channel and SIGNOFF OPEN for the unit, so CI
-passes (55 min of wall time). SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is. Every run's figures, and the stop of each run
-that gave none, are in the tables in `doc/results/ci_*.rst`. `make records RUN=<run folder>`
-generates them from that run's folder.
+The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit a2240f2,
+the design as it stands; later commits change only documents, the pending list's wording and
+the datasheet generator). It ran `signoff run` on both configurations with ngspice 45 and the
+kit's sg13_hv models: the whole unit on its schematic at a 4.096 kHz chop clock, and the drawn
+channel alone extracted. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C,
+resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs). `signoff/channel.toml` ended
+SIGNOFF PASS. `signoff/energy.toml` ended SIGNOFF OPEN, because ngspice stopped five of its runs
+with "Timestep too small", each at a comparator decision: tones, transfer and delay at
+slow_cold, asymmetry seed 10 and cmp_offset seed 14. Those rows are in `signoff/pending` as
+unmet, with their best figures (design notes, Timestep too small at comparator decisions).
+CI passed in 46 min of wall time. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is. Every
+run's figures, and the stop of each run that gave none, are in `doc/results/ci_*.rst`
+(`make records RUN=<run folder>`), and the datasheet `doc/datasheet.rst` is generated from the
+same run (`make datasheet RUN=<run folder>`).
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical, function (tones) | ≤ 2 % | 0.0097 % | stopped at 2.499 ms | 0.0069 % | schematic | function_typical met; function pending |
-| power, larger of tones and quiet (tones) | ≤ 15 µW at tt | 9.35 µW (quiet 9.20) | stopped | 11.0 µW (quiet 10.7) | schematic | met |
-| transfer (transfer) | ≤ 3 % | 1.34 %, gain 1.034 V/V | stopped at 3.430 ms | 2.18 %, gain 0.956 V/V | schematic | pending |
-| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | 0.049 % | 0.042 % | 0.0046 % | schematic | met; asymmetry_typical (≤ 0.3 %) met |
-| asymmetry_mismatch, 10 seeds at tt | ≤ 1.5 % each | 0.099, 0.356, 0.259, 0.092 % in seeds 1, 3, 5, 8; six seeds stopped | | | schematic | pending |
-| comparator_delay (delay) | ≤ 5 µs | 1.98 µs | stopped at 0.859 ms | 2.46 µs | schematic | pending |
-| comparator_delay, channel alone (channel_delay) | ≤ 5 µs | 4.10 µs | 3.53 µs | 4.81 µs | extracted | met, SIGNOFF PASS |
+| function_typical, function (tones) | ≤ 2 % | 0.027 % | stopped at 2.500 ms | 0.0019 % | schematic | function_typical met; function pending |
+| power, larger of tones and quiet (tones) | ≤ 15 µW at tt | 9.65 µW (quiet 9.49) | stopped | 11.3 µW (quiet 11.0) | schematic | met |
+| transfer (transfer) | ≤ 3 % | 1.13 %, gain 1.034 V/V | stopped at 1.144 ms | 2.08 %, gain 0.956 V/V | schematic | pending |
+| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | 0.036 % | 0.047 % | 0.0002 % | schematic | met; asymmetry_typical (≤ 0.3 %) met |
+| asymmetry_mismatch, 10 seeds at tt | ≤ 1.5 % each | 0.060 to 0.424 % in the 9 seeds that ran; seed 10 stopped at 0.573 ms | | | schematic | pending |
+| comparator_delay (delay) | ≤ 5 µs | 1.93 µs | stopped at 2.001 ms | 2.42 µs | schematic | pending |
+| comparator_delay, channel alone (channel_delay) | ≤ 5 µs | 4.09 µs | 3.52 µs | 4.80 µs | extracted | met, SIGNOFF PASS |
 | comparator_offset_sigma, 30 seeds at tt (cmp_offset) | ≤ 2 mV | 1.11 mV over 29 seeds (−1.62 to +2.49 mV); seed 14 stopped | | | schematic | pending |
-| unit_offset (dc_offset) | ≤ 1 mV | 0.0022 mV | 0.0024 mV | 0.0021 mV | schematic | met |
-| output_stability (stability) | ≥ 45° | 63.8° | 72.0° | 57.9° | schematic | met |
-| buffer_startup (startup) | ≤ 100 µs | 3.60 µs | 5.83 µs | 2.12 µs | schematic | met |
-| model_agreement, model_dynamic_range (model) | ≤ 1 %, ≥ 40 dB | no figure | | | | pending: model bench not built |
+| unit_offset (dc_offset) | ≤ 1 mV | 0.00035 mV | 0.0024 mV | 0.00022 mV | schematic | met |
+| output_stability (stability) | ≥ 45° | 63.1° | 71.4° | 57.1° | schematic | met |
+| buffer_startup (startup) | ≤ 100 µs | 3.61 µs | 5.83 µs | 2.13 µs | schematic | met |
+| model_agreement (model) | ≤ 1 % | 0.060 % | 0.064 % | 0.020 % | model against schematic | met |
+| model_dynamic_range (model, stretch) | ≥ 40 dB | 37.3 dB | 37.3 dB | 35.7 dB | model | printed, unmet (gates nothing) |
 
 At an exactly balanced input (b and c at the common mode, startup bench), the whole unit draws
-2.79, 2.51 and 2.97 µA at tt, slow_cold and fast_hot. The 0 mV pedestal of dc_offset.sp at
-nominal is 0.35, 0.32 and 0.49 mV.
+2.89, 2.61 and 3.08 µA at tt, slow_cold and fast_hot. The 0 mV pedestal of dc_offset.sp at
+nominal is 0.27, 0.25 and 0.42 mV.
 
-The planted fault `tests/faults/unequal_beta.patch` (one cross-coupled decision device with a
-second unit in series) is aimed at comparator_delay. In this run it could catch nothing, because
-comparator_delay already has no figure at slow_cold without it, so it is pending too. The layout
-fault `tests/faults/cross_gate_on_drain_track.patch` is aimed at the channel's LVS, which caught it.
+### Model
+
+`energy/model.py` computes the mean-absolute transfer, the asymmetry, the pedestal and the
+output noise from block parameters, and the model bench (`energy/model_bench.py`, a command
+bench of `signoff/energy.toml`) takes every parameter from block decks run at the same corner
+through signoff's header and netlist: the transconductor's tables in both chop phases, the
+flip and summing-mirror ratios, the pedestal source, the IV converter's transimpedance and band,
+the comparator's offset, skew and delay against slope, the charge per swap and the chopper's
+residual. It then runs the whole unit on 100 mV at 875 Hz and compares. In the CI run above the
+model agrees within 0.06 % at every corner (197.8 against 197.7 mV at tt). Noise is a .noise
+estimate, because ngspice devices are silent in a transient: 0.42 mV rms at the output at tt
+over 1 Hz to the IV converter's 58.8 kHz band (no detector band is stated), 2.0 µV/√Hz referred
+to one input at 1 kHz. Counted over that whole band, it puts the lower end of the 10 % range
+near 4 mV, so the stretch row model_dynamic_range is missed (design notes, Model).
+
+The planted faults are `tests/faults/unequal_beta.patch` (one cross-coupled decision device with
+a second unit in series, aimed at comparator_delay) and `tests/faults/miller_cap_on_x.patch`
+(the IV converter's Miller capacitor on the first stage output instead of behind its nulling
+resistor). In the CI run output_stability caught the second one, which also moves the model
+(output band 58.8 to 72.8 kHz, output noise 0.42 to 0.58 mV rms at tt, model bench on a
+patched copy). unequal_beta could catch nothing, because comparator_delay already has no figure
+at slow_cold without it, so it is pending too. The layout fault
+`tests/faults/cross_gate_on_drain_track.patch` is aimed at the channel's LVS, which caught it.
 
 ### Mismatch
 
@@ -92,8 +111,9 @@ Every matched path has a fixed-seed mismatch run. The runs and their spreads so 
 | Figure | Seeds | Spread | Run and netlist | Aim or limit |
 |---|---|---|---|---|
 | asymmetry, channel a alone | 30 | 0.008 to 0.467 %, mean 0.149 %, sigma 0.138 % in the 16 seeds that ran, every one within the 0.5 % aim (worst single period 2.19 %); 14 seeds stopped | `make mismatch-asymmetry` (its table written by the records line of that target after signoff sim returned an error for the stopped seeds), schematic, 4.096 kHz, `doc/results/mismatch_asymmetry.rst` | limit 1.5 % each, aim 0.5 % |
-| asymmetry_mismatch, channel a alone | 10 | 0.092 to 0.356 % in the 4 seeds that ran (worst single period 1.69 %, in seed 3); 6 seeds stopped | the CI run above, schematic, 4.096 kHz, `doc/results/ci_asymmetry.rst` | limit 1.5 % each, aim 0.5 % |
+| asymmetry_mismatch, channel a alone | 10 | 0.060 to 0.424 % in the 9 seeds that ran; seed 10 stopped | the CI run above, schematic, 4.096 kHz, 10 nA flip standing current, `doc/results/ci_asymmetry.rst` | limit 1.5 % each, aim 0.5 %: met in every seed that ran |
 | comparator_offset_sigma | 30 | sigma 1.11 mV, mean −0.025 mV, −1.62 to +2.49 mV over 29 seeds; seed 14 stopped | same, `doc/results/ci_cmp_offset.rst` | limit 2 mV |
+| transfer error at the 10 mV point | 10 | −16.7 to +15.2 %, sigma 12.8 % in the 5 seeds that ran; 5 seeds stopped in the 10 mV segment | `make mismatch-transfer`, schematic, 4.096 kHz, `doc/results/mismatch_transfer.rst` | set by the 0 mV pedestal's 3.1 mV sigma against the 19.8 mV output of the 10 mV point |
 | unit_offset, ±20 mV DC | 30 | 0.0002 to 0.0027 mV (unchopped: −12.5 to +5.8 mV over 16 seeds) | `make mismatch-offset`, schematic, 4.096 kHz, 10 nA flip standing current, `doc/results/mismatch_offset.rst` | aim 1 mV: met in every seed |
 | 0 mV pedestal | 30 | −5.1 to +7.9 mV, mean 0.85 mV, sigma 3.1 mV; 24 seeds outside ±1 mV (with 2 nA standing current: −1.8 to +10.1 mV, mean 3.1 mV; unchopped: −12 to +60 mV) | same run | aim ±1 mV: missed |
 | transconductor input-referred error | 8 | about 4.5 mV sigma, from about 11 mV with the first mirrors | gm_dc.sp, schematic | chopped away |
@@ -131,19 +151,20 @@ own and no row of the specification is judged at a crossing.
 
 ### CPU time
 
-The CI run above took 56 min of wall time and 382 CPU minutes on 8 cores, with one ngspice
-thread a run. The longest run is tones at tt: 30.5 min, which is over the 10 CPU-minute target,
-because every chop edge costs the simulator 100 to 200 time points. Wall times of single runs in
-that CI run, eight at a time on the 8 cores:
+The CI run above took 46 min of wall time and 313 CPU minutes on 8 cores, with one ngspice
+thread a run. The longest run is tones at tt, about 26 min, which is over the 10 CPU-minute
+target, because every chop edge costs the simulator 100 to 200 time points. Wall times of single
+runs in that CI run, eight at a time on the 8 cores (from the run folders' file times):
 
 | Bench | Simulated time | Schematic unit, 4.096 kHz | Extracted channel in the unit |
 |---|---|---|---|
-| tones | 18.5 ms | 1,828 s at tt, 1,695 s at fast_hot | not run (estimated 45 to 60 min) |
-| transfer | 11.4 ms | 854 s at tt | not run |
-| asymmetry | 5.75 ms | 946 s at tt, about 600 s a mismatch seed | over 20 CPU min at 8.192 kHz (earlier trial) |
-| delay | 3.5 ms | 324 s at tt | 495 s (first comparator, earlier trial) |
-| cmp_offset | 1 ms | about 190 s a seed | not run |
-| startup | 2 × 0.3 ms | 200 s at tt | not run |
+| tones | 18.5 ms | 1,545 s at tt, 1,445 s at fast_hot | not run (estimated 45 to 60 min) |
+| transfer | 11.4 ms | 689 s at tt | not run |
+| asymmetry | 5.75 ms | 904 s at tt | over 20 CPU min at 8.192 kHz (earlier trial) |
+| delay | 3.5 ms | 329 s at tt | 495 s (first comparator, earlier trial) |
+| cmp_offset | 1 ms | about 80 s a seed | not run |
+| startup | 2 × 0.3 ms | 206 s at tt | not run |
+| model | block decks and 3.4 ms of the unit | about 6 CPU min a corner (development runs) | not run |
 
 ## Sign-off
 
@@ -172,7 +193,7 @@ which the sizes were taken), `make layout` (the channel's GDS in `build/layout/`
 `doc/results/crossings.rst`), the mismatch runs `make mismatch-asymmetry` (30 seeds),
 `make mismatch-transfer` (10 seeds) and `make mismatch-offset` (30 seeds), each of which writes its
 table in `doc/results/`, `make records RUN=<run folder>` (the tables `doc/results/ci_*.rst` of every
-run of a whole `signoff run signoff/energy.toml`, stopped runs included), and `make ci` (tables and
+run of a whole `signoff run signoff/energy.toml`, stopped runs included), `make datasheet RUN=<run folder>` (`doc/datasheet.rst` and its plots from the same run folder and the records), and `make ci` (tables and
 layout, then `signoff run` on every configuration in `signoff/`). CI runs `.ci/run`, which calls `make test` and `make ci`.
 
 ## Channel layout
@@ -201,8 +222,8 @@ channel alone with the bias bank, one summing-mirror input and the unit's chop c
 | size | 279 × 221 µm (61,720 µm²) |
 | DRC (kit deck) | no violation |
 | LVS | match, 198 devices and 145 nets |
-| wiring capacitance (`channel.wiring_fF`) | 2,040 fF |
-| comparator_delay at tt, slow_cold, fast_hot | 4.10, 3.53 and 4.81 µs (at most 5 µs; 2.46 µs in the whole unit on the schematic at fast_hot) |
+| wiring capacitance (`channel.wiring_fF`) | 2,081 fF |
+| comparator_delay at tt, slow_cold, fast_hot | 4.09, 3.52 and 4.80 µs (at most 5 µs; 2.42 µs in the whole unit on the schematic at fast_hot) |
 | layout fault `cross_gate_on_drain_track` | caught by LVS |
 
 The drawn blocks carry no estimated wire loads, since the extraction gives their wiring. The
@@ -211,7 +232,7 @@ in `signoff/energy.toml` each run took about twice as long or more (a 3.5 ms del
 14 CPU minutes, an asymmetry sample over 20), a CI run would have needed about 1,000 CPU
 minutes, and two of three extracted asymmetry samples stopped with "Timestep too small". That
 step stays on the pending list, and the unit's rows are judged on the schematic, which now
-lacks the drawn blocks' wire estimates, so its delays read low (1.98 µs at tt against 4.10 µs
+lacks the drawn blocks' wire estimates, so its delays read low (1.93 µs at tt against 4.09 µs
 for the extracted channel alone). The wiring roughly doubles the comparator's delay, so fast_hot keeps only about 4 % of
 margin. The four load units of the comparator's level shifter are drawn as one 4 µm wide
 device, because four separate units put about 50 µm more track on its output node. LVS merges
@@ -225,7 +246,7 @@ them, but that ratio now rests on width rather than on a count of identical unit
 | `tb/` | the whole-unit testbenches that `signoff` runs, and `tb/blocks/` with block testbenches |
 | `tables/` | the gm/ID and delay decks behind `make tables` |
 | `layout/` | the channel's layout script and the script of its picture |
-| `energy/` | Python: simulation runner for the tables, measurements, and the post-processing of each bench |
-| `tests/` | pytest tests of the measurement code |
+| `energy/` | Python: simulation runner for the tables, measurements, the post-processing of each bench, the model of the unit and its bench (`model.py`, `model_bench.py`), and the generators of the result tables and the datasheet |
+| `tests/` | pytest tests of the measurement code, the model and the generators; `tests/cases/` holds their inputs and the patched copies of the bench checks, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, and `doc/results/` with the tables generated from runs |
+| `doc/` | the datasheet (`doc/datasheet.rst`, generated), design review, design notes, and `doc/results/` with the tables generated from runs |
