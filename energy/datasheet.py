@@ -92,6 +92,9 @@ def load_run(folder):
 
 
 def run_netlist(run):
+    """What the run simulated: from its netlists/ folder where it has one, else from values.csv."""
+    if (run["folder"] / "netlists").is_dir():
+        return records.folder_netlist(run["folder"])
     kinds = sorted({NETLISTS.get(netlist, netlist) for *_, netlist in run["values"]})
     if not kinds:
         raise RecordError(f"{run['folder']}: values.csv names no netlist")
@@ -245,7 +248,9 @@ def spec_line(run, row, corners):
             value, reason = corner_figure(run, row["name"], row["figure"], corner)
             cells.append(with_unit(value, row["unit"]) if value is not None else reason)
     if bench == "model":
-        netlist = "model against schematic"
+        netlist = f"model (blocks on their schematics) against the unit, {run_netlist(run)}"
+    elif (run["folder"] / "netlists").is_dir():
+        netlist = run_netlist(run)
     else:
         own = {NETLISTS.get(n, n) for r, _, _, _, n in run["values"] if r == row["name"]}
         netlist = " and ".join(sorted(own)) if own else run_netlist(run)
@@ -310,6 +315,7 @@ def read_record(path):
     tables = parse_list_tables(text)
     if not title or not tables:
         raise RecordError(f"{path}: not a record of samples")
+    simulated = records.record_simulated(text, path)
     header, rows = tables[0]
     figures = {name: [] for name in header[1:]}
     for row in rows:
@@ -330,7 +336,7 @@ def read_record(path):
             raise RecordError(f"{path}: sample {sample}: {error}") from error
     if not any(figures.values()):
         raise RecordError(f"{path}: no samples")
-    return title, figures
+    return title, figures, simulated
 
 
 def spread_text(values, unit):
@@ -366,22 +372,16 @@ RUN_SAMPLE_FIGURES = (
 )
 
 
-def record_netlist():
-    limits = read_limits(ROOT / "signoff" / "long" / "mismatch.toml")
-    return "extracted" if "layout" in limits.get("library", {}) else "schematic"
-
-
 def mismatch_lines(run, results):
     """One line a mismatch figure: the records in results/ and the samples of the run."""
     lines = []
     missing = []
-    netlist = record_netlist()
     for file_name, name, label, unit, command in RECORD_FIGURES:
         path = Path(results) / file_name
         if not path.exists():
             missing.append((label, command))
             continue
-        title, figures = read_record(path)
+        title, figures, netlist = read_record(path)
         if name not in figures:
             raise RecordError(f"{path}: no column {name}")
         values = figures[name]
@@ -871,9 +871,11 @@ def build(run_folder, out, channel_folder=None, results=None):
                     "mismatch samples is not available.\n")
 
     groups = []
+    netlists = set()
     asymmetry_record = results / "mismatch_asymmetry.rst"
     if asymmetry_record.exists():
-        title, figures = read_record(asymmetry_record)
+        title, figures, simulated = read_record(asymmetry_record)
+        netlists.add(simulated)
         groups.append((f"record: {title}", {n: v for n, v, _ in figures["asymmetry_pct"] if v is not None}))
     run_rows = sample_runs(run, "asymmetry", "asymmetry_pct")
     if run_rows:
@@ -886,7 +888,6 @@ def build(run_folder, out, channel_folder=None, results=None):
         plot_asymmetry([(label, list(values.values())) for label, values in groups], limit, asymmetry_png,
                        source)
         counts = "; ".join(f"{label}, {len(values)} with a figure" for label, values in groups)
-        netlists = {record_netlist()} if asymmetry_record.exists() else set()
         netlists |= {run_netlist(run)} if run_rows else set()
         sentences = [f"Asymmetry of channel a alone over the mismatch samples that gave a figure, "
                      f"{' and '.join(sorted(netlists))} ({counts}). Stopped samples are not drawn."]

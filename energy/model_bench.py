@@ -18,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "tb" / "model"
 BLOCK_DECKS = ("chain_dc", "sum_iv_dc", "swap_tran", "chop_tran")
 UNIT_DECK = "unit_tran"
+# the channel's blocks, which the block decks instantiate one by one; with the channel drawn, the
+# sign-off netlist holds the channel extracted and flat, and these come from their schematics
+CHANNEL_BLOCKS = ("chopper", "gm", "comparator", "rectifier")
 PARALLEL = 3
 FAILURE = re.compile(r"^Error|simulation\(s\) aborted|doAnalyses|Timestep too small|singular matrix",
                      re.M | re.I)
@@ -54,6 +57,13 @@ def unit_surroundings(common, top):
     return common.replace(include, match.group(0))
 
 
+def block_includes(netlist):
+    """.include lines for the channel's blocks that the sign-off netlist does not define."""
+    missing = [name for name in CHANNEL_BLOCKS
+               if not re.search(rf"^\.subckt {name}\s", netlist, re.M | re.I)]
+    return "\n".join(f".include {ROOT / 'circuits' / (name + '.spice')}" for name in missing)
+
+
 def write_decks(env, folder):
     common = (ROOT / "tb" / "common.inc").read_text()
     top = (ROOT / "circuits" / "energy_unit.spice").read_text()
@@ -63,6 +73,7 @@ def write_decks(env, folder):
         "@OPTIONS@": unit_options(common),
         "@VDD@": env["SIGNOFF_VDD"],
         "@UNIT@": unit_surroundings(common, top),
+        "@BLOCKS@": block_includes(Path(env["SIGNOFF_NETLIST"]).read_text()),
     }
     for name in BLOCK_DECKS + (UNIT_DECK,):
         text = (TEMPLATES / f"{name}.sp").read_text()

@@ -1,6 +1,7 @@
 """Datasheet generator on small run folders with known figures."""
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,16 @@ def test_row_keeps_corners_apart(run):
     assert cells[1] == "≤ 1 mV"
     assert cells[2:5] == ["0.4 mV", "0.8 mV", "0.2 mV"]
     assert cells[5:7] == ["schematic", "datasheet_run, dc_offset"]
+
+
+def test_netlist_of_a_run_with_the_channel_extracted(tmp_path):
+    folder = tmp_path / "datasheet_run"
+    shutil.copytree(CASES / "datasheet_run", folder)
+    (folder / "netlists").mkdir()
+    for name in ("channel.spice", "iv_ota.schematic.spice"):
+        (folder / "netlists" / name).write_text("* netlist\n")
+    cells = datasheet.spec_line(datasheet.load_run(folder), OFFSET, CORNERS)
+    assert cells[5] == "extracted channel, other blocks schematic"
 
 
 def test_stopped_corner_has_no_figure_and_no_zero(run):
@@ -76,8 +87,9 @@ def test_missing_values_fail(tmp_path):
 
 
 def test_record_keeps_stopped_samples():
-    title, figures = datasheet.read_record(CASES / "datasheet_record.rst")
+    title, figures, simulated = datasheet.read_record(CASES / "datasheet_record.rst")
     assert title == "Asymmetry over 3 mismatch samples"
+    assert simulated == "extracted channel, other blocks schematic"
     assert [(sample, value) for sample, value, _ in figures["asymmetry_pct"]] == [(1, 0.1), (2, None), (3, 0.4)]
     assert datasheet.stopped_count(figures["asymmetry_pct"]) == "1: sample 2 (at 4.639 ms)"
     assert datasheet.spread_text(figures["asymmetry_pct"], "%").startswith("0.1 to 0.4 %, mean 0.25 %")

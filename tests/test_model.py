@@ -387,6 +387,16 @@ def test_unit_surroundings_without_the_include_fail():
         model_bench.unit_options("* no options\n")
 
 
+def test_block_includes_supply_only_the_blocks_that_the_netlist_lacks():
+    schematic = ".subckt chopper a b\n.ends\n.SUBCKT gm a b\n.ends\n.subckt comparator a\n.ends\n" \
+        ".subckt rectifier a\n.ends\n.subckt channel a\n.ends\n"
+    assert model_bench.block_includes(schematic) == ""
+    drawn = ".subckt channel vdd vss in\nX0 a b c d sg13_hv_nmos\n.ends\n.subckt gmx a\n.ends\n"
+    lines = model_bench.block_includes(drawn).splitlines()
+    assert [line.split("/")[-1] for line in lines] == [f"{name}.spice" for name in model_bench.CHANNEL_BLOCKS]
+    assert all(line.startswith(".include ") for line in lines)
+
+
 def test_environment_must_be_complete(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.setenv(name, "x")

@@ -40,7 +40,8 @@ def test_corner_table_keeps_corners_apart(tmp_path):
     path.write_text("row,where,value,unit,netlist\n"
                     "transfer,tt,0.4,%,schematic\ntransfer,fast_hot,0.9,%,schematic\n"
                     "transfer,slow_cold,0.3,%,schematic\n")
-    text = records.corner_table(records.read_values(path), ["tt", "slow_cold", "fast_hot"], "T", "x")
+    text = records.corner_table(records.read_values(path), ["tt", "slow_cold", "fast_hot"], "T", "x",
+                                "schematic")
     cells = [line.strip() for line in text.splitlines() if line.strip().startswith(("* -", "-"))]
     assert cells[cells.index("* - transfer") + 1:][:3] == ["- 0.4", "- 0.3", "- 0.9"]
 
@@ -60,7 +61,7 @@ def test_stopped_sample_is_listed_and_left_out_of_the_spread(tmp_path):
         'doAnalyses: TRAN:  Timestep too small; time = 0.00463867, timestep = 1.25e-18: trouble with node "iref"\n')
     rows = records.run_figures(folder, "asymmetry", ["asymmetry_pct"], samples_only=True)
     assert rows[3] == ("tt_sample_4", None, "no value: ngspice stopped at 4.639 ms (Timestep too small)")
-    text = records.run_table(rows, ["asymmetry_pct"], "T", "x")
+    text = records.run_table(rows, ["asymmetry_pct"], "T", "x", "schematic")
     assert "mean of 3" in text and "- 0.3" in text
     assert "3 of 4 runs gave figures; 1 stopped without one." in text
 
@@ -82,3 +83,33 @@ def test_runs_put_corners_before_samples(tmp_path):
         (run / "post.log").write_text("asymmetry_pct = 0.2\n")
     rows = records.run_figures(folder, "asymmetry", ["asymmetry_pct"])
     assert [run for run, _, _ in rows] == ["tt", "slow_cold", "fast_hot", "tt_sample_1", "tt_sample_2"]
+
+
+def netlist_folder(tmp_path, names):
+    folder = tmp_path / "run"
+    (folder / "netlists").mkdir(parents=True)
+    for name in names:
+        (folder / "netlists" / name).write_text("* netlist\n")
+    return folder
+
+
+def test_folder_netlist_tells_extracted_from_schematic_cells(tmp_path):
+    mixed = netlist_folder(tmp_path / "a", ["channel.spice", "iv_ota.schematic.spice", "bias_bank.schematic.spice"])
+    assert records.folder_netlist(mixed) == "extracted channel, other blocks schematic"
+    assert records.folder_netlist(netlist_folder(tmp_path / "b", ["iv_ota.schematic.spice"])) == "schematic"
+    assert records.folder_netlist(netlist_folder(tmp_path / "c", ["channel.spice"])) == "extracted"
+
+
+def test_folder_without_netlists_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.folder_netlist(tmp_path)
+    with pytest.raises(records.RecordError):
+        records.folder_netlist(netlist_folder(tmp_path, []))
+
+
+def test_record_says_what_was_simulated_or_fails(tmp_path):
+    rows = [("tt_sample_1", [0.1], None), ("tt_sample_2", [0.3], None)]
+    text = records.run_table(rows, ["asymmetry_pct"], "T", "x", "extracted channel, other blocks schematic")
+    assert records.record_simulated(text, "t.rst") == "extracted channel, other blocks schematic"
+    with pytest.raises(records.RecordError):
+        records.record_simulated(text.replace("Simulated:", "Ran:"), "t.rst")

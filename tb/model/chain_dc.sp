@@ -1,6 +1,8 @@
 jalon-energy model: static chain of three channels with the steering forced, and its .noise
 .include @HEADER@
 .include @NETLIST@
+* the channel's blocks where the netlist holds the channel drawn and flat
+@BLOCKS@
 .options @OPTIONS@
 
 Vdd vdd 0 {vdd}

@@ -3,6 +3,8 @@ jalon-energy model: chopped channel at fixed inputs, for the chopper residual
 * The comparator has its own input and sets the steering of each segment.
 .include @HEADER@
 .include @NETLIST@
+* the channel's blocks where the netlist holds the channel drawn and flat
+@BLOCKS@
 .options @OPTIONS@
 
 Vdd vdd 0 {vdd}

@@ -3,6 +3,8 @@ jalon-energy model: comparator delay against input slope and charge per swap, ch
 * shows only what each swap moves. The sine starts at its peak and steps amplitude at peaks.
 .include @HEADER@
 .include @NETLIST@
+* the channel's blocks where the netlist holds the channel drawn and flat
+@BLOCKS@
 .options @OPTIONS@
 
 Vdd vdd 0 {vdd}
