@@ -315,7 +315,9 @@ def read_record(path):
     tables = parse_list_tables(text)
     if not title or not tables:
         raise RecordError(f"{path}: not a record of samples")
-    simulated = records.record_simulated(text, path)
+    # records made before they named their netlist say nothing of it, and the datasheet says so
+    simulated = (records.record_simulated(text, path) if "Simulated:" in text
+                 else "not named in the record")
     header, rows = tables[0]
     figures = {name: [] for name in header[1:]}
     for row in rows:

@@ -53,6 +53,14 @@ def window_mean(t, y, start, stop):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
 
 
+def require_finite(figures):
+    """The figures, or an error naming the first that is not a finite number."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    return figures
+
+
 def half_cycle_means(t, y, start, frequency, periods):
     """Means of y over the positive and the negative half cycles of a sine that starts at phase 0 at start."""
     if periods < 1:

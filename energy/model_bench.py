@@ -268,14 +268,10 @@ def main():
         # the unit's run is the longest, so it starts first
         run_all(folder, (UNIT_DECK,) + BLOCK_DECKS)
         unit = build(folder)
-        result = figures(unit, transistors(folder))
+        result = measure.require_finite(figures(unit, transistors(folder)))
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
     print("# model figures; noise is a .noise estimate, since ngspice devices are silent in transient")
     print(f"# noise band: 1 Hz to the IV converter's -3 dB frequency, {unit.iv.band / 1e3:.4g} kHz "
           "(no detector band is stated)")

@@ -190,14 +190,11 @@ def main(argv):
         print(f"usage: python3 -m energy.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](run_folder())
+        figures = measure.require_finite(BENCHES[argv[1]](run_folder()))
     except measure.MeasurementError as error:
         print(f"{argv[1]}: measurement failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"{argv[1]}: {name} is not finite", file=sys.stderr)
-            return 1
         print(f"{name} = {value:.6g}")
     return 0
 

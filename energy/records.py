@@ -182,18 +182,15 @@ def corner_table(values, corners, title, source, simulated):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    samples = commands.add_parser("samples", help="per-sample figures of one mismatch bench")
-    samples.add_argument("folder", help="signoff's run folder, for example build/signoff/mismatch.sim.asymmetry")
-    samples.add_argument("bench")
-    samples.add_argument("output")
-    samples.add_argument("--title", required=True)
-    samples.add_argument("--figures", required=True, help="comma-separated figure names of the bench")
-    runs = commands.add_parser("runs", help="figures of every run of one bench, corners and samples")
-    runs.add_argument("folder", help="signoff's run folder, for example build/signoff/energy")
-    runs.add_argument("bench")
-    runs.add_argument("output")
-    runs.add_argument("--title", required=True)
-    runs.add_argument("--figures", required=True, help="comma-separated figure names of the bench")
+    for name, about, example in (
+            ("samples", "per-sample figures of one mismatch bench", "build/signoff/mismatch.sim.asymmetry"),
+            ("runs", "figures of every run of one bench, corners and samples", "build/signoff/energy")):
+        command = commands.add_parser(name, help=about)
+        command.add_argument("folder", help=f"signoff's run folder, for example {example}")
+        command.add_argument("bench")
+        command.add_argument("output")
+        command.add_argument("--title", required=True)
+        command.add_argument("--figures", required=True, help="comma-separated figure names of the bench")
     corners = commands.add_parser("corners", help="every row at every corner, from values.csv")
     corners.add_argument("folder", help="signoff's run folder, for example build/signoff/energy")
     corners.add_argument("output")

@@ -95,6 +95,16 @@ def test_record_keeps_stopped_samples():
     assert datasheet.spread_text(figures["asymmetry_pct"], "%").startswith("0.1 to 0.4 %, mean 0.25 %")
 
 
+def test_record_that_names_no_netlist_says_so(tmp_path):
+    text = (CASES / "datasheet_record.rst").read_text()
+    path = tmp_path / "old_record.rst"
+    path.write_text(text.replace("Simulated: extracted channel, other blocks schematic.\n\n", ""))
+    assert datasheet.read_record(path)[2] == "not named in the record"
+    path.write_text(text.replace("Simulated: extracted channel, other blocks schematic.", "Simulated: "))
+    with pytest.raises(RecordError):
+        datasheet.read_record(path)
+
+
 def test_transfer_means_of_a_known_rectifier(tmp_path):
     gain = 0.5
     t = np.linspace(0, 11.434e-3, 120001)

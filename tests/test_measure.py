@@ -211,3 +211,10 @@ def test_repeated_print_times_are_dropped_and_backward_time_fails(tmp_path):
     path.write_text("0 1 0 5\n2e-6 2 2e-6 6\n1e-6 3 1e-6 7\n")
     with pytest.raises(MeasurementError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+def test_figures_must_be_finite():
+    assert measure.require_finite({"a": 1.0, "b": -2.5}) == {"a": 1.0, "b": -2.5}
+    for bad in (math.nan, math.inf, -math.inf):
+        with pytest.raises(MeasurementError, match="b is not finite"):
+            measure.require_finite({"a": 1.0, "b": bad})
