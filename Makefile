@@ -47,19 +47,19 @@ crossings: setup
 # mismatch runs too long for CI, each leaving its table in doc/results
 MISMATCH = signoff/long/mismatch.toml
 
-mismatch-asymmetry: setup layout
+mismatch-asymmetry: setup
 	$(SIGNOFF) sim $(MISMATCH) asymmetry --corner tt --samples 30 -j $(JOBS)
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.asymmetry asymmetry doc/results/mismatch_asymmetry.rst \
 		--title "Asymmetry over 30 mismatch samples" \
 		--figures asymmetry_pct,asymmetry_3_periods_pct,asymmetry_worst_period_pct,sf_step_mv
 
-mismatch-transfer: setup layout
+mismatch-transfer: setup
 	$(SIGNOFF) sim $(MISMATCH) transfer --corner tt --samples 10 -j $(JOBS)
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.transfer transfer doc/results/mismatch_transfer.rst \
 		--title "Transfer over 10 mismatch samples" \
 		--figures error_pct,error_10mv_pct,gain,intercept_mv
 
-mismatch-offset: setup layout
+mismatch-offset: setup
 	$(SIGNOFF) sim $(MISMATCH) dc_offset --corner tt --samples 30 -j $(JOBS)
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.dc_offset dc_offset doc/results/mismatch_offset.rst \
 		--title "Unit offset and 0 mV pedestal over 30 mismatch samples" \

@@ -403,6 +403,33 @@ Time step at the rectifier's F node
    crossing, twice. The drawing was taken back to the passing one, so fast_hot keeps only about
    4 % of delay margin.
 
+Extracted channel in the unit (open)
+   With the drawn channel's layout key in signoff/energy.toml (``[[cell]]`` channel, capacitance
+   only), every bench of the unit simulates the channel extracted and the other blocks on their
+   schematics. The asymmetry bench's probe of F became ``xdut.xch_a.xrec_f``, because the flat
+   extraction renames x1/n to x1_n, and the model bench took the channel's blocks from their
+   schematics where the netlist holds the channel flat. The model bench ran at tt (agreement
+   0.035 %, ``signoff sim``). In the CI run of commit d3d754c, stopped after 66 minutes:
+
+   - transfer gave 1.52, 1.03 and 2.53 % at tt, slow_cold and fast_hot (1.13 %, stopped and
+     2.08 % on the schematic), so the slow_cold transfer run that stops on the schematic ran;
+   - tones stopped at slow_cold at 2.500 ms, as on the schematic;
+   - asymmetry gave 0.086 % at fast_hot, and 0.154, 0.118 and 0.035 % in mismatch samples 1 to
+     3, each run in about 18 minutes, but the runs at tt and slow_cold exceeded their 60-minute
+     limit with no figure. ``make mismatch-asymmetry`` on the same netlist gave 0.035 to 0.295 %
+     in the 8 seeds that finished before it was stopped to free the machine.
+
+   A run of this bench at tt in an earlier session gave 0.397 %, against 0.036 % on the
+   schematic, with the positive half cycle's mean 0.8 % below the negative one's in every period.
+   The extracted coupling of q to the rectifier's nets accounts for a charge per swap far below
+   what that needs. Cause, not yet shown: in the nominal runs channels b and c sit exactly at the
+   common mode, with no offset to hold their comparators on one side, so the coupling from
+   channel a keeps them deciding at its swaps; that would slow the nominal runs and put an
+   in-phase part of channel a's frequency into the quiet channels' pedestals, while every
+   mismatch sample has offsets and runs in a third of the time. Next step: the asymmetry bench
+   with q_b and q_c probed, at tt. The unit's rows stay on the schematic until the nominal runs
+   finish within their limit.
+
 Model
 -----
 
