@@ -422,13 +422,16 @@ Extracted channel in the unit (open)
    A run of this bench at tt in an earlier session gave 0.397 %, against 0.036 % on the
    schematic, with the positive half cycle's mean 0.8 % below the negative one's in every period.
    The extracted coupling of q to the rectifier's nets accounts for a charge per swap far below
-   what that needs. Cause, not yet shown: in the nominal runs channels b and c sit exactly at the
-   common mode, with no offset to hold their comparators on one side, so the coupling from
-   channel a keeps them deciding at its swaps; that would slow the nominal runs and put an
-   in-phase part of channel a's frequency into the quiet channels' pedestals, while every
-   mismatch sample has offsets and runs in a third of the time. Next step: the asymmetry bench
-   with q_b and q_c probed, at tt. The unit's rows stay on the schematic until the nominal runs
-   finish within their limit.
+   what that needs, and the cause is not yet shown. One candidate: at the nominal corners
+   channels b and c sit exactly at the common mode, with no offset to hold their comparators on
+   one side, so the coupling from channel a may keep them deciding at its swaps and put a part
+   at channel a's frequency into the quiet channels' pedestals; every mismatch sample has
+   offsets. The time-outs themselves need no such cause: on the schematic, in the CI run of
+   commit 4fe4043, asymmetry took 1,956 s at tt against 940 s for mismatch sample 1, so the
+   nominal runs cost twice a sample there too, and the extracted runs at tt and slow_cold spent
+   their first 31 minutes beside another job. Next steps: the asymmetry bench with q_b and q_c
+   probed at tt, and a limit for the extracted asymmetry runs set from a run alone on the
+   machine. The unit's rows stay on the schematic until then.
 
 Model
 -----

@@ -114,13 +114,17 @@ seeds. The findings R3 to R8 came out of that reading.
      - asymmetry.sp with channel a alone, mismatch seeds of the schematic at tt with an
        8.192 kHz clock and the first comparator: 0.16 and 0.027 % (worst single period 0.51 and
        0.12 %); two more seeds stopped at a decision under looser tolerances. CI run of the
-       final design with the flip input at 10 nA (commit a2240f2, schematic, 4.096 kHz): 0.060 to
+       final design with the flip input at 10 nA (commits a2240f2 and 4fe4043, schematic, 4.096 kHz): 0.060 to
        0.424 % in the nine of ten seeds that ran; ngspice stopped seed 10 at a decision, so
        asymmetry_mismatch is pending. The 30-seed run (2 nA flip input) gave 0.008 to 0.467 % in
        16 seeds, 14 stopped. dc_offset.sp over 30 seeds (make mismatch-offset, schematic,
        4.096 kHz, 10 nA): unit offset 0.0002 to 0.0027 mV (unchopped −12.5 to +5.8 mV); 0 mV
        pedestal −5.1 to +7.9 mV, mean 0.85 mV, sigma 3.1 mV, 24 seeds outside the ±1 mV aim
-       (2 nA: −1.8 to +10.1 mV; unchopped −12 to +60 mV), still open.
+       (2 nA: −1.8 to +10.1 mV; unchopped −12 to +60 mV), still open. With the channel extracted
+       in the unit (CI run of commit d3d754c, stopped after 66 minutes): 0.154, 0.118 and 0.035 %
+       in seeds 1 to 3, and 0.035 to 0.295 % in the 8 seeds of make mismatch-asymmetry that
+       finished before that run was stopped; the nominal runs at tt and slow_cold exceeded their
+       60-minute limit, so the unit's rows stay on the schematic.
    * - R4
      - A chop clock taken from q races its flip-flop on a slow q edge, slips its phase on chatter,
        and leaves DC and quiet inputs unchopped.

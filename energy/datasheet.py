@@ -305,6 +305,16 @@ def parse_list_tables(text):
     return [(table[0], table[1:]) for table in tables if table]
 
 
+def config_netlist(path):
+    """What a configuration simulates: cells with a layout key are extracted, the rest schematic."""
+    limits = read_limits(path)
+    cells = limits.get("library", {}).get("cells", [])
+    drawn = [cell["name"] for cell in limits.get("cell", []) if cell.get("layout")]
+    if "layout" in limits.get("library", {}):
+        drawn = cells
+    return records.netlist_words(drawn, [cell for cell in cells if cell not in drawn])
+
+
 def read_record(path):
     """A record of mismatch samples: its title, and {figure: [(sample, value or None, stop)]}."""
     try:
@@ -315,9 +325,10 @@ def read_record(path):
     tables = parse_list_tables(text)
     if not title or not tables:
         raise RecordError(f"{path}: not a record of samples")
-    # records made before they named their netlist say nothing of it, and the datasheet says so
+    # a record made before records named their netlist: the mismatch configuration's netlist
     simulated = (records.record_simulated(text, path) if "Simulated:" in text
-                 else "not named in the record")
+                 else f"{config_netlist(ROOT / 'signoff' / 'long' / 'mismatch.toml')} (the record names "
+                      "none; from its configuration)")
     header, rows = tables[0]
     figures = {name: [] for name in header[1:]}
     for row in rows:
@@ -873,11 +884,11 @@ def build(run_folder, out, channel_folder=None, results=None):
                     "mismatch samples is not available.\n")
 
     groups = []
-    netlists = set()
+    netlists = {}
     asymmetry_record = results / "mismatch_asymmetry.rst"
     if asymmetry_record.exists():
         title, figures, simulated = read_record(asymmetry_record)
-        netlists.add(simulated)
+        netlists[f"record: {title}"] = simulated
         groups.append((f"record: {title}", {n: v for n, v, _ in figures["asymmetry_pct"] if v is not None}))
     run_rows = sample_runs(run, "asymmetry", "asymmetry_pct")
     if run_rows:
@@ -889,10 +900,10 @@ def build(run_folder, out, channel_folder=None, results=None):
         asymmetry_png = images / "datasheet_asymmetry.png"
         plot_asymmetry([(label, list(values.values())) for label, values in groups], limit, asymmetry_png,
                        source)
-        counts = "; ".join(f"{label}, {len(values)} with a figure" for label, values in groups)
-        netlists |= {run_netlist(run)} if run_rows else set()
-        sentences = [f"Asymmetry of channel a alone over the mismatch samples that gave a figure, "
-                     f"{' and '.join(sorted(netlists))} ({counts}). Stopped samples are not drawn."]
+        counts = "; ".join(f"{label}, {len(values)} with a figure, {netlists.get(label) or run_netlist(run)}"
+                           for label, values in groups)
+        sentences = [f"Asymmetry of channel a alone over the mismatch samples that gave a figure "
+                     f"({counts}). Stopped samples are not drawn."]
         if len(groups) == 2:
             shared = sorted(n for n, value in groups[1][1].items()
                             if n in groups[0][1] and math.isclose(value, groups[0][1][n], rel_tol=1e-3))

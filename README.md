@@ -45,9 +45,10 @@ means are not smoothed. Figures taken at DC are averaged over whole chop periods
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit a2240f2,
-the design as it stands; later commits change only documents, the pending list's wording and
-the datasheet generator). It ran `signoff run` on both configurations with ngspice 45 and the
+The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 4fe4043,
+the design as it stands; the commit after it changes only documents, the pending list's wording
+and the datasheet generator). Every figure equals that of the earlier CI run of commit a2240f2,
+whose circuits and benches are the same. It ran `signoff run` on both configurations with ngspice 45 and the
 kit's sg13_hv models: the whole unit on its schematic at a 4.096 kHz chop clock, and the drawn
 channel alone extracted. The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C,
 resistors and capacitors wcs) and fast_hot (ff, 3.6 V, 85 °C, bcs). `signoff/channel.toml` ended
@@ -55,7 +56,7 @@ SIGNOFF PASS. `signoff/energy.toml` ended SIGNOFF OPEN, because ngspice stopped 
 with "Timestep too small", each at a comparator decision: tones, transfer and delay at
 slow_cold, asymmetry seed 10 and cmp_offset seed 14. Those rows are in `signoff/pending` as
 unmet, with their best figures (design notes, Timestep too small at comparator decisions).
-CI passed in 46 min of wall time. SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is. Every
+CI passed in 102 min of wall time on this machine (46 min for commit a2240f2 on an earlier one). SIGNOFF OPEN is not a sign-off: only SIGNOFF PASS is. Every
 run's figures, and the stop of each run that gave none, are in `doc/results/ci_*.rst`
 (`make records RUN=<run folder>`), and the datasheet `doc/datasheet.rst` is generated from the
 same run (`make datasheet RUN=<run folder>`).
@@ -112,6 +113,7 @@ Every matched path has a fixed-seed mismatch run. The runs and their spreads so 
 |---|---|---|---|---|
 | asymmetry, channel a alone | 30 | 0.008 to 0.467 %, mean 0.149 %, sigma 0.138 % in the 16 seeds that ran, every one within the 0.5 % aim (worst single period 2.19 %); 14 seeds stopped | `make mismatch-asymmetry` (its table written by the records line of that target after signoff sim returned an error for the stopped seeds), schematic, 4.096 kHz, `doc/results/mismatch_asymmetry.rst` | limit 1.5 % each, aim 0.5 % |
 | asymmetry_mismatch, channel a alone | 10 | 0.060 to 0.424 % in the 9 seeds that ran; seed 10 stopped | the CI run above, schematic, 4.096 kHz, 10 nA flip standing current, `doc/results/ci_asymmetry.rst` | limit 1.5 % each, aim 0.5 %: met in every seed that ran |
+| asymmetry, channel a alone, channel extracted in the unit | 3 of 10, and 8 of 30 | 0.154, 0.118 and 0.035 % in seeds 1 to 3; 0.035 to 0.295 % in the 8 seeds that finished | CI run of commit d3d754c, stopped after 66 minutes, and `make mismatch-asymmetry` on the same netlist, stopped to free the machine; no table written | limit 1.5 % each, aim 0.5 %: met in every seed that finished |
 | comparator_offset_sigma | 30 | sigma 1.11 mV, mean −0.025 mV, −1.62 to +2.49 mV over 29 seeds; seed 14 stopped | same, `doc/results/ci_cmp_offset.rst` | limit 2 mV |
 | transfer error at the 10 mV point | 10 | −16.7 to +15.2 %, sigma 12.8 % in the 5 seeds that ran; 5 seeds stopped in the 10 mV segment | `make mismatch-transfer`, schematic, 4.096 kHz, `doc/results/mismatch_transfer.rst` | set by the 0 mV pedestal's 3.1 mV sigma against the 19.8 mV output of the 10 mV point |
 | unit_offset, ±20 mV DC | 30 | 0.0002 to 0.0027 mV (unchopped: −12.5 to +5.8 mV over 16 seeds) | `make mismatch-offset`, schematic, 4.096 kHz, 10 nA flip standing current, `doc/results/mismatch_offset.rst` | aim 1 mV: met in every seed |
@@ -151,20 +153,22 @@ own and no row of the specification is judged at a crossing.
 
 ### CPU time
 
-The CI run above took 46 min of wall time and 313 CPU minutes on 8 cores, with one ngspice
-thread a run. The longest run is tones at tt, about 26 min, which is over the 10 CPU-minute
-target, because every chop edge costs the simulator 100 to 200 time points. Wall times of single
-runs in that CI run, eight at a time on the 8 cores (from the run folders' file times):
+The CI run above took 102 min of wall time and 716 CPU minutes on 8 cores, with one ngspice
+thread a run; the same circuits took 46 min and 313 CPU minutes on the machine of the CI run of
+commit a2240f2, so this machine runs ngspice at about half that speed. Either way CI misses its
+30-minute aim. The longest run is tones at tt, which is over the 10 CPU-minute target, because
+every chop edge costs the simulator 100 to 200 time points. Wall times of single runs, eight at
+a time on the 8 cores (from the run folders' file times):
 
-| Bench | Simulated time | Schematic unit, 4.096 kHz | Extracted channel in the unit |
-|---|---|---|---|
-| tones | 18.5 ms | 1,545 s at tt, 1,445 s at fast_hot | not run (estimated 45 to 60 min) |
-| transfer | 11.4 ms | 689 s at tt | not run |
-| asymmetry | 5.75 ms | 904 s at tt | over 20 CPU min at 8.192 kHz (earlier trial) |
-| delay | 3.5 ms | 329 s at tt | 495 s (first comparator, earlier trial) |
-| cmp_offset | 1 ms | about 80 s a seed | not run |
-| startup | 2 × 0.3 ms | 206 s at tt | not run |
-| model | block decks and 3.4 ms of the unit | about 6 CPU min a corner (development runs) | not run |
+| Bench | Simulated time | Schematic unit, CI run of commit a2240f2 | Schematic unit, CI run of commit 4fe4043 | Extracted channel in the unit (CI run of commit d3d754c, stopped) |
+|---|---|---|---|---|
+| tones | 18.5 ms | 1,545 s at tt, 1,445 s at fast_hot | 3,560 s at tt, 3,221 s at fast_hot | not finished after 66 min at tt and fast_hot; stopped at 2.500 ms at slow_cold |
+| transfer | 11.4 ms | 689 s at tt | 1,416 s at tt | about 2,480 s at tt (the first 31 min beside another job) |
+| asymmetry | 5.75 ms | 904 s at tt | 1,956 s at tt, 940 s for sample 1 | over the 60-minute limit at tt and slow_cold; 1,642 s at fast_hot; about 1,130 s a mismatch sample |
+| delay | 3.5 ms | 329 s at tt | 745 s at tt | not reached before the run was stopped |
+| cmp_offset | 1 ms | about 80 s a seed | 220 to 320 s a seed | not reached |
+| startup | 2 × 0.3 ms | 206 s at tt | 459 s at tt | about 6 min at tt (`signoff sim`, alone) |
+| model | block decks and 3.4 ms of the unit | about 6 CPU min a corner (development runs) | 646 s at tt | about 12 min at tt (`signoff sim`, beside other jobs) |
 
 ## Sign-off
 
@@ -227,13 +231,14 @@ channel alone with the bias bank, one summing-mirror input and the unit's chop c
 | layout fault `cross_gate_on_drain_track` | caught by LVS |
 
 The drawn blocks carry no estimated wire loads, since the extraction gives their wiring. The
-whole unit's benches do not yet simulate the extracted channel: with the channel's layout key
-in `signoff/energy.toml` each run took about twice as long or more (a 3.5 ms delay run over
-14 CPU minutes, an asymmetry sample over 20), a CI run would have needed about 1,000 CPU
-minutes, and two of three extracted asymmetry samples stopped with "Timestep too small". That
-step stays on the pending list, and the unit's rows are judged on the schematic, which now
-lacks the drawn blocks' wire estimates, so its delays read low (1.93 µs at tt against 4.09 µs
-for the extracted channel alone). The wiring roughly doubles the comparator's delay, so fast_hot keeps only about 4 % of
+whole unit's benches do not yet simulate the extracted channel. With the channel's layout key in
+`signoff/energy.toml`, a CI run (commit d3d754c, stopped after 66 minutes) gave transfer 1.52,
+1.03 and 2.53 % at tt, slow_cold and fast_hot, asymmetry 0.086 % at fast_hot and 0.154, 0.118
+and 0.035 % in mismatch samples 1 to 3, but the asymmetry runs at tt and slow_cold exceeded
+their 60-minute limit with no figure. The cause is not yet shown (design notes, Extracted
+channel in the unit). That step stays on the pending list, and the unit's rows are judged on
+the schematic, which lacks the drawn blocks' wire estimates, so its delays read low (1.93 µs at
+tt against 4.09 µs for the extracted channel alone). The wiring roughly doubles the comparator's delay, so fast_hot keeps only about 4 % of
 margin. The four load units of the comparator's level shifter are drawn as one 4 µm wide
 device, because four separate units put about 50 µm more track on its output node. LVS merges
 them, but that ratio now rests on width rather than on a count of identical units.
