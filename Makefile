@@ -7,7 +7,7 @@ BENCH ?= tones
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset records datasheet
+.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset records cost robustness datasheet
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -22,9 +22,14 @@ setup: build/.setup
 tables: setup
 	$(PYTHON) -m energy.tables
 
-# the main job: the three-tone bench of the whole unit at the typical corner
+# the main job: the three-tone bench of the whole unit at the typical corner, with a line a minute
+# while ngspice runs, since signoff prints the figures only at the end
 sim: setup layout
-	$(SIGNOFF) sim signoff/energy.toml tones --corner tt
+	@echo "tones at tt: 18.5 ms of the whole unit on one core"
+	@$(SIGNOFF) sim signoff/energy.toml tones --corner tt & job=$$!; start=$$(date +%s); \
+	while kill -0 $$job 2>/dev/null; do \
+		sleep 60; kill -0 $$job 2>/dev/null && echo "tones at tt: running for $$(( ($$(date +%s) - start) / 60 )) min"; \
+	done; wait $$job
 
 # any one bench at one corner, e.g. make bench BENCH=delay CORNER=slow_cold
 bench: setup layout
@@ -67,7 +72,7 @@ mismatch-offset: setup
 
 # result tables of a whole `signoff run signoff/energy.toml` (CI's), every run listed, stopped ones too
 RUN ?= build/signoff/energy
-records: setup
+records: setup cost
 	$(PYTHON) -m energy.records corners $(RUN) doc/results/ci_corners.rst --title "Rows of the run, every corner"
 	$(PYTHON) -m energy.records runs $(RUN) tones doc/results/ci_tones.rst --title "Tones bench, every corner" \
 		--figures error_pct,tone_error_pct,channel_gain_error_pct,gain_dc,power_uw,quiet_power_uw
@@ -84,6 +89,14 @@ records: setup
 		--figures offset_mv,pedestal_mv
 	$(PYTHON) -m energy.records runs $(RUN) startup doc/results/ci_startup.rst --title "Start-up bench, every corner" \
 		--figures time_us,supply_positive_ua,supply_negative_ua
+
+# simulation cost of every run of a whole sign-off run folder
+cost: setup
+	$(PYTHON) -m energy.cost $(RUN) doc/results/ci_cost.rst --title "Simulation cost of every run"
+
+# the runs that once stopped at comparator decisions, again with the time step and stop time moved, outside CI
+robustness: setup
+	$(PYTHON) -m energy.robustness $(RUN) doc/results/robustness.rst -j $(JOBS)
 
 # the datasheet and its plots in doc/, from a whole run of signoff/energy.toml and the records
 datasheet: setup

@@ -74,79 +74,64 @@ Simulation cost of the extracted channel
    back on the schematic, and the extracted channel in the unit stays open.
 
 Timestep too small at comparator decisions
-   A charge tolerance of 1e-15 C, or reltol = 1e-3, stopped the whole unit at comparator decisions:
-   at the +20 to −20 mV step of dc_offset.sp where all three comparators flip together, and at the
-   zero crossings of two of four mismatch seeds of asymmetry.sp. trtol = 30 stopped it at a clock
-   edge. Decoupling iref and the comparator's bias gate with MIM capacitors did not help.
-   chgtol = 1e-16 with trtol = 10 ran both cases with the first comparator, but the new
-   comparator's decision stopped the delay bench at 3.14 ms at tt. chgtol = 1e-17 with trtol = 10
-   and then reltol = 5e-5 were kept. The CI run on the committed design then stopped 11 runs with
-   "Timestep too small": tones, transfer and delay at slow_cold (2.50, 3.43 and 0.86 ms), five of
-   ten asymmetry seeds and three of thirty cmp_offset seeds.
+   For two landings ngspice stopped some whole-unit runs with "Timestep too small" at comparator
+   decisions: tones, transfer and delay at slow_cold, asymmetry seed 10 and cmp_offset seed 14
+   in the CI runs of commits a2240f2, 4fe4043 and a3ed4dd. Tolerance sets, gmin, ideal
+   resistors in the chopper or transconductor, off-balance quiet channels and comparator variants
+   each cured single cases and never the set, and every stop repeated at the same time to six
+   digits.
 
-   What was learnt from those 11 runs, each rerun from its own CI deck:
+   The cause was found by saving every node of the cmp_offset seed 14 deck up to the stop. With
+   trtol = 10, ngspice took a 0.5 µs step across the regeneration of channel a's decision
+   circuit. The kit's PSP model has no voltage limiting in ngspice, so one Newton update took the
+   level shift's zr node, the drain of a switch against a 40 nA load, to about −30 V. ngspice
+   retries a rejected step from that failed iterate and not from the last accepted solution, so
+   each retry started further away, reached 1e7 V and NaN, and the step fell to its minimum.
+   "Trouble with node iref" only names the first node of the matrix. Whether a given run stopped
+   depended on where the step edges happened to fall: with trtol = 10 the same deck stopped with a
+   maximum step of 0.5 or 0.51 µs and ran with 0.49 µs. That is why tolerance and circuit trials
+   cured single cases.
 
-   - Each stop repeats at the same time to six digits, on another machine and with the KLU
-     solver, so it is set by the circuit's state and not by rounding.
-   - ngspice names iref in every message because iref is its first node, and its convergence
-     test names the first node that fails; iref says nothing about the cause.
-   - The stops fall at a decision of channel a's comparator (delay, cmp_offset, asymmetry seeds 4
-     and 5), at a chop clock edge (asymmetry seeds 2 and 6 at 4.639 ms, the 19th rising edge) and
-     at the DC steps of tones.
-   - Tolerances do not cure them. On the short cases, none of these ran every case: reltol =
-     1e-4, vntol = 1e-5, abstol = 1e-12, itl4 = 50, KLU, cshunt = 1e-16, the trapezoidal method,
-     maxord = 1 (too slow to finish) and a 0.2 µs maximum step. trtol = 1e6 and chgtol = 1e-14
-     stopped at the first time point.
-   - The unit's operating point fails gmin and source stepping, and ngspice falls back to a
-     transient. The channel's blocks alone converge, and so do chopper, transconductor and
-     rectifier together. The channel fails as soon as its comparator drives the rectifier.
-   - Comparator variants each ran some cases and stopped others: 5 fF on zf and zr, a larger switch
-     and inverter, 10 fF on dx and dy, no level shift. Buffer input gates at 2 µm instead of
-     0.5 µm ran all six short cases. They still stopped the long ones (asymmetry seeds 2, 3 and 6
-     at the clock edge, tones and transfer at slow_cold) and the extracted delay bench at
-     slow_cold, so they were not kept.
-   - Ideal resistors in place of the kit's rhigh ran 6 of 8 cases. Replaced in the chopper alone
-     they ran all five cases tried: three decisions, the slow_cold delay and the clock edge. In
-     the transconductor alone they ran the three decisions and the delay, but transfer stopped at
-     a crossing at 1.14 ms. In the IV feedback they ran none of the three decisions. A DC sweep of one
-     segment through zero current shows no kink, so the cause inside the resistor model was
-     not found.
+   Fix kept: trtol = 1 in every transient bench (tb/common.inc, tb/channel.inc and through
+   them the model bench), so the local truncation error shrinks the step before a regeneration
+   instead of stepping across it. On the seed 14 deck this ran to the end with the maximum step
+   at 0.49, 0.51 and 1 µs and with the stop time moved by 0.01 %, and so did seeds 3, 5 and 10,
+   at 1.6 to 1.8 times the time points. The comparator was then rebuilt so that no node's edge
+   hangs on a weak source (see Comparator), and the former stop cases are rerun on the present
+   design with the maximum step at ×0.98 and ×1.02 and the stop time at +0.01 %
+   (``make robustness``, doc/results/robustness.rst).
 
-   Fix kept: the chopper reaches in and vcm through long NMOS devices held on from vdd. They
-   carry no DC current, as the rhigh segments did not. On the CI decks this ran the five decision
-   cases. The channel drawn this way passes DRC and LVS, and its extracted delay stays at 4.10,
-   3.53 and 4.81 µs. The next CI run, of that design, stopped the same three slow_cold runs at the
-   same times (tones 2.499 ms, transfer 3.430 ms, delay 0.859 ms). It stopped only one of thirty
-   cmp_offset seeds (seed 14, 0.257 ms), where three had stopped before. It stopped six of ten
-   asymmetry seeds, one more than before: seeds 2, 4, 7 and 9 at the chop edge at 4.639 ms, and
-   seeds 6 and 10 at the zero crossing at 2.857 ms.
+   Looser tolerances were tried afterwards on the channel's delay bench (schematic, old
+   comparator, trtol = 1). reltol = 1e-4 with chgtol = 1e-15 and abstol = 1e-13 moved the delay by
+   at most 2 ns at every corner and cut the CPU time by 35 to 40 %. It was not kept: a hundred
+   times looser charge tolerance lets the step at a decision node of a few fF grow by about as
+   much as trtol = 1 shrank it, which would undo the cure. reltol = 5e-5, chgtol = 1e-17 and
+   abstol = 1e-14 stay.
 
-   The stop at the same chop edge in four seeds pointed at the quiet channels b and c, whose
-   rectifier flip input fills when its 2 nA standing current is smaller than the transconductor
-   output's error (see Pedestal under mismatch). A trial with five times the standing current,
-   and no matched pedestal source, ran seed 2 past that edge to 4.8 ms. This trial is not the
-   design: without a matched source the extra current would add to every channel's output.
-   Fix kept: the flip input's standing current is 10 nA (five replica source units instead of
-   one), and the summing mirror's pedestal source has 15 units instead of 3 to match it. Rerun
-   from the same CI decks with this change, asymmetry seeds 2, 4, 6, 7 and 9 ran to the end (0.19,
-   0.28, 0.42, 0.06 and, for seed 9, see the CI run), and every flip input stayed near 0.62 V
-   after start-up in cmp_offset seed 14, where channel c's had filled to 1.9 V before.
+Start of the tones with the comparators at balance
+   On the lean unit the tones bench stopped with "Timestep too small" at 2.49993 ms at tt and
+   2.49914 ms at slow_cold, with ngspice's message naming iref. The last 30 µs of every node
+   before the stop showed all three comparators exactly at balance after the 0.4 ms quiet
+   interval: dx = dy, zo within 0.5 mV of zb, and the level shift's zr at 1.85 V, in the middle of
+   its swing. The tones were switched on with u(time − 2.5 ms), which sets no breakpoint, so a
+   1 µs step straddled their start while every stage of three comparators sat in its high-gain
+   region. Fix: a PWL gate multiplies the tones, and its corner at 2.5 ms is a breakpoint. A
+   3 ms run of the same deck then ran through 2.5 ms at tt and slow_cold. The tones themselves
+   are unchanged (the gate rises in 0.1 µs while every sine is within 35 µV of zero).
 
-   The decision stops stayed. On the same decks with the fix, cmp_offset seed 14 still stopped at
-   0.257 ms (channel a's decision circuit leaving balance on the slow ramp), transfer at
-   slow_cold at 1.144 ms (all three level shifts tripping together), tones at slow_cold at
-   2.500 ms (where all three inputs leave the common mode together), delay at slow_cold at
-   2.001 ms, and asymmetry seed 10 at 0.573 ms (channel a's zero crossing). Every one of these is a
-   comparator passing through the high-gain middle of its equal-beta decision circuit. Changes
-   that only move the trajectory cure single cases and not the set: the transconductor's rhigh
-   segments with no mismatch (mm_ok = 0), or gmin = 1e-10, ran cmp_offset seed 14; ideal
-   resistors in the transconductor ran seed 14, asymmetry seed 10 and transfer at slow_cold, but
-   tones at slow_cold stopped at 2.499 ms and delay at slow_cold at 3.144 ms. abstol = 1e-12,
-   reltol = 1e-3 or 1e-5, itl4 = 100, the trapezoidal method and no rshunt all stopped seed 14
-   within 0.4 µs of the same time. Holding the quiet channels b and c 0.5 mV off balance in the
-   delay deck at slow_cold did not help either (stopped at 0.859 ms), so the quiet comparators,
-   which sit exactly balanced at the nominal corners, are not the cause. The rows that have no
-   value in the CI run stay in signoff/pending with their best figures.
+Quiet comparators at the chop edges
+   With channel a at 150 mV and b and c exactly at the common mode (the asymmetry stimulus, 1.5 ms
+   of the whole unit at tt), q_b and q_c pulse for 1.3 to 4 µs after every chop edge, both at the
+   same times: 26 pulses with the first comparator (21,176 time points), 52 with the lean
+   one (40,727 points), against none for channel a between its crossings. On the channel alone
+   with its input exactly at the common mode q does not move in 1 ms. Three trials on the unit
+   each left the pulses at nearly the same times: a long NMOS held on in front of each comparator
+   input (first comparator), the comparator taking its inputs from the chopper's isolated nodes
+   ri and rc (48 pulses), and a vcm MIM of 80 µm instead of 40 µm (42 pulses). So the pins' kick
+   is not what decides them. An exactly balanced equal-β decision circuit has no preferred side,
+   and any disturbance at an edge decides it. A part with any offset, or a mismatch sample, sits
+   on one side. Not fixed: it costs the nominal runs with quiet channels (asymmetry, and the steps
+   and quiet interval of tones) about twice the time points of a mismatch sample.
 
 Kick on the comparator inputs
    The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
@@ -195,6 +180,14 @@ Pedestal under mismatch
    48 pA at ff, 3.6 V, 85 °C with wcs passives (sum_mirror_dc.sp), because the pedestal source
    has no cascode. Deriving the pedestal from the rectifiers' own bias branches, or a trim, is
    the next step.
+
+Short cascode diode
+   The cascode gate's diode was cut from ten units in series to four, since longer chains fail
+   in the operating point. At 10 nA through 0.3/10 units, vbc fell by 13 to 28 mV, the top units
+   of the input strings left saturation at 70 nA, and at tt the ratio there rose from 0.5016 to
+   0.5027 while the output resistance at isum fell by a third (sum_mirror_dc.sp). Fix: 15 nA
+   through 0.35/10 units, which puts vbc within 12 mV of its earlier value at every corner. The
+   ratio at 70 nA is now 0.5013 at tt.
 
 Comparator
 ----------
@@ -260,6 +253,83 @@ Current at an exactly balanced input
    supply with b and c at exactly zero, and tones.sp reads 9.35 µW at tt including a quiet
    interval with every input at the common mode (schematic).
 
+The entries below belong to the lean comparator, which replaced the one above. Its runs are
+the block benches on the schematic unless an entry names the extracted channel, and its sizes
+are in the sizing record Comparator sizing.
+
+Long series strings
+   The first comparator had 136 MOS instances, and its 16-unit lift diode, 20-unit buffer tails
+   and 8-unit clamp reference gave NaN in the operating point's Newton iterations. Fix: fewer,
+   larger units with the same ratios, and no string deeper than four units. Each sink is two
+   series by two parallel units against a four-unit lift, the preamplifier pair two 8/10 µm
+   units a side and the clamp reference four units (5 nA). The comparator now has 74 instances.
+
+Clamps gated by the opposite decision node
+   Floor clamps on dx and dy gated by the other node, with no reference, held the low node
+   only a threshold below the high one. The decision swing was then 0.61 to 1.33 V at tt, and the
+   buffer drew 680 nA in one state and 77 nA in the other. Fix: the replica-biased clamps were
+   kept. A two-unit (10 nA) reference made the decision circuit a plain amplifier again, and q
+   fell 1.8 µs ahead of the input crossing at tt, so the reference has four units. On pa and pb,
+   where the swing does not matter, the clamps are gated by the opposite output and need no
+   reference.
+
+Buffer current with four-unit tails
+   With four 0.5/10 µm units in each tail the buffer drew 310 nA at tt and the comparator about
+   600 nA. Fix: 0.3/10 µm units, the narrowest that the kit allows. The buffer draws 200 nA and
+   the comparator 490 to 500 nA at tt, and the delay grows by 0.03 µs.
+
+Followers on the buffer output
+   The buffer output zo swings between the tops of its tails, and its high level is 0.9 V below
+   vdd at tt and 1.4 V at fast_hot. A PMOS follower lifts it by only about 0.8 V, so a pull-up
+   switch driven that way stayed partly on at fast_hot (12 nA at +20 mV), and its slow turn-off
+   against the pull-down made the rise 3.5 µs. With equal limiters on both switches, zr also
+   sat in mid-supply at an exactly balanced input, where the output inverter drew 3.6 µA at tt
+   and 38 µA at fast_hot. Switches gated by zo directly tripped at an NMOS threshold, about
+   0.7 V, far below the buffer's balance level zb (1.35 V at tt). Near a crossing zo moves
+   slowly, so q rose 4 µs before the input crossing and fell 5 µs after it. Fix: zo is compared
+   with zb itself by an NMOS pair with a PMOS mirror on an 80 nA tail. A third buffer branch
+   gated by dx, tried as a complementary output, does not swing, because it copies zb.
+
+Low level of the level-shift pair
+   The pair's output cannot fall below its tail node, which sits 0.5 to 0.9 V above vss, and the
+   output inverter on it drew 2 µA at tt and 12 µA at fast_hot with q high. Fix: a common-source
+   PMOS stage with an 80 nA tail between the pair and the inverter. The zb side of the pair has
+   two units against one on zo, so at an exactly balanced input the stages settle with q low and
+   draw only their tails (572 nA for the comparator at tt).
+
+Offset of the lean preamplifier
+   With 2/10 µm sink units and 1/5 µm diodes the sigma over 30 seeds was 1.43 mV. The sinks
+   carry eight ninths of each side at about the pair's gm/ID, so their mismatch reaches the input
+   almost one to one. Fix: 4/10 µm units in the sinks and the lift, and 2/5 µm diodes. The sigma
+   is now 1.35 mV, and the delay grew by about 0.05 µs.
+
+Extracted delay at fast_hot
+   With 60 nA in the level-shift pair and 40 nA in the common-source stage, the extracted channel
+   gave 3.18, 2.83 and 3.48 µs at tt, slow_cold and fast_hot. The rise of q waits for both tails
+   in turn. Fix: four units in each tail (80 nA), which gave 2.91, 2.58 and 3.20 µs, and 3.00,
+   2.67 and 3.28 µs once the buffer tails were narrowed.
+
+Adjacent tracks of the preamplifier outputs
+   In the first drawing of the lean comparator pa and pb were on neighbouring tracks (10 fF
+   between them) and pb beside pl (7 fF). Fix: vss lies between pa and pb in the load rows, and
+   the sinks and the pair are drawn A B over B A with their drains in the middle.
+
+Narrow tail units joined at the device
+   Joined on Metal2 at the device, the 0.3 µm buffer tail units left less Metal1 than M1.d
+   allows at 12 places. Fix: they are joined through tracks in their rows.
+
+Operating point of the block benches
+   The block benches start at an exactly balanced input or close to it. At slow_cold the
+   operating point failed gmin and source stepping and fell back to a transient one in the delay,
+   offset and current benches (the first comparator did so at tt and slow_cold in the delay
+   bench). Fix: rshunt = 1e13 in the block benches, as in the unit's, after which every
+   operating point converges by gmin stepping.
+
+Time step in the channel's delay bench
+   On the channel's schematic the delay bench stopped with "Timestep too small" at 3.14 ms at
+   slow_cold, at a decision, with trtol = 10. Fix: trtol = 1, as in the block benches, which
+   ran every corner (0.99 to 1.23 µs) in about a minute each.
+
 IV converter
 ------------
 
@@ -287,6 +357,13 @@ Output offset under mismatch
    carries most of what remains, and a larger pair loads the inverting node, so the rest is
    recorded as open.
 
+Single-unit input pair
+   A pair of one 16/10 unit a side, with the same gate area as the pair of 4/10 units two wide
+   and two deep, lost 3.3 to 3.8 dB of large-signal gain (82.1 dB at fast_hot, iv_dc.sp),
+   because the pair's length was halved. Fix: two 8/10 units in series a side, which gives the
+   same length and area with half the instances. The gain is 85.4 dB at fast_hot and the phase
+   margin 57.0° (stability.sp).
+
 Bias bank
 ---------
 
@@ -296,6 +373,12 @@ Reference pin held near vdd
    the whole unit the operating point did not converge and left the pin above vdd
    (dc_offset.sp at tt). Fix: iref goes straight into the cascoded diode stack, so the pin sits
    near 1.3 V and the shunt adds about 20 nA at 3.3 V, which every bias scales with.
+
+Single-unit sinks under mismatch
+   A single 4/10 unit in place of each 20 nA string of two 2/10 units kept the gate area, but at
+   four times the W/L it runs deeper in weak inversion, where gm/ID is higher. Over 30 mismatch
+   samples at tt the outputs spread by 2.21 % sigma against 1.84 % before (bias_dc.sp with every
+   output printed). Fix: 8/10 units, 1.72 %.
 
 Simulation
 ----------
@@ -309,6 +392,19 @@ Timestep too small at zero crossings
    nodes regenerating. Fix: reltol = 1e-4, abstol = 1e-14, chgtol = 1e-17 and a 1 µs maximum
    step in the transient benches (0.5 µs in the delay bench). A larger step or the default
    tolerances failed at one corner or another.
+
+Operating point of the lean channel
+   With the lean comparator the channel's operating point at a negative input fails gmin
+   stepping and converges only by source stepping, and in a transient bench source stepping can
+   fail too, so ngspice falls back to a transient operating point. On the channel alone at tt the
+   operating point converged by gmin stepping at 0, +10 and +15 mV and not at −10 and −15 mV;
+   with ngspice's debug prints the first node to go NaN is the input pin. The first comparator
+   with the new transconductor converged at −15 mV, the lean comparator with the old one did
+   not. A .nodeset of q, zo, dx and dy, a .nodeset of the level shift's nodes, a 5 nA keeper
+   on the level shift's mirror and itl1 = 400 each left it failing. In the CI run of commit
+   2bcf53a every corner run converged, and 7 of the 10 asymmetry samples and 29 of the 30
+   cmp_offset samples fell back. Not fixed. The runs with a fallback ran to the end, and their
+   start-up is outside every measured window.
 
 Slow runs at slow_cold
    At slow_cold every time point cost about four times as much as at tt (113 against 27 ms in
@@ -350,7 +446,7 @@ Channel layout
 --------------
 
 The runs of this section are on the channel drawn by ``layout/channel.py`` and extracted by
-``signoff extract``, with the bench ``tb/channel_delay.sp``.
+``signoff extract``, with the bench ``tb/delay.sp``.
 
 Trunks at the edge of the channel
    The first floorplan joined rows through Metal3 trunks in a strip right of every row, so each
@@ -432,6 +528,16 @@ Extracted channel in the unit (open)
    their first 31 minutes beside another job. Next steps: the asymmetry bench with q_b and q_c
    probed at tt, and a limit for the extracted asymmetry runs set from a run alone on the
    machine. The unit's rows stay on the schematic until then.
+
+Trunks moved by the smaller rectifier
+   With the former comparator in place, redrawing the transconductor and rectifier with fewer
+   units made their rows shorter, and each Metal3 trunk, which sits at the middle of its pins,
+   moved with them. q's trunk moved from beside the comparator's buffer to across its rows
+   (x = 231 µm to 93 µm) and coupled into its bias and decision nodes. The first 0.3 ms of the
+   extracted delay bench at tt then took 2,471 accepted and 706 rejected time points against
+   1,167 and 166, and the delay runs ran past their limit. The lean comparator's rows moved the
+   trunks again, and with it the extracted channel runs each corner's delay bench in about
+   three CPU minutes (signoff/channel.toml in the CI run).
 
 Model
 -----

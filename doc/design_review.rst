@@ -215,3 +215,128 @@ reviewer who saw only the specification and the plan.
      - minor
      - The chopper block bench fails for a chopper that does not swap, or swaps one side only.
      - tb/blocks/chopper_tran.sp at every crossing (doc/results/crossings.rst).
+
+Review of the second landing
+----------------------------
+
+The second landing was read as netlists, benches, records and pending rows, and its CI was rerun
+on a clean clone at commit a3ed4dd. The cmp_offset seed 14 deck of that run was taken apart
+until the cause of its stop was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R9
+     - The stops at comparator decisions are a numerical runaway: a 0.5 µs step across a
+       regeneration let one Newton update take the level shift's zr node to −30 V, and ngspice
+       retried from that state. With trtol = 10 the same deck stopped or ran depending on the
+       maximum step.
+     - blocks function, transfer and comparator_delay at slow_cold, two mismatch rows and a fault
+     - Fixed. trtol = 1 in every transient bench; the comparator's level shift no longer hangs on
+       a weak source (L2); the tones are switched on by a PWL gate, whose breakpoint keeps a step
+       from straddling their start while all three comparators sit at balance (with u() the
+       tones bench of the lean unit stopped at 2.49993 ms at tt and 2.49914 ms at slow_cold).
+     - CI run of commit 2bcf53a: every run ended, the five former stop cases among them (function 0.163 %, transfer 0.95 % and comparator_delay 0.99 µs at slow_cold, asymmetry seed 10 0.179 %, cmp_offset seed 14 −1.60 mV). The same five decks with the maximum step at ×0.98 and ×1.02 and the stop time at +0.01 % (make robustness): doc/results/robustness.rst.
+   * - R10
+     - Simulation cost against CI's 120-minute limit: 380 CPU minutes, 932 MOS instances, an
+       operating point that falls back to a transient, about 165 points a chop edge.
+     - blocks the extracted channel in the unit, and every landing on a 2-core machine
+     - Partly fixed. The comparator's rows run on the channel alone; the unit has 527 MOS
+       instances (932 before); no series chain is deeper than four units. Looser tolerances were
+       measured and not kept (design notes, Timestep too small at comparator decisions).
+     - CI run of commit 2bcf53a on a clean clone: 56 min of wall time and 357 CPU minutes, against the 240-minute aim, so still open and listed (pending row ci_cost). Per-bench cost before and after in doc/results/cost.rst. The operating point still falls back in most mismatch samples (pending row operating_point).
+   * - R11
+     - The extracted channel's comparator delay had 4 % of margin at fast_hot (4.80 µs), set by
+       the level shift's 40 nA load on zr.
+     - risks comparator_delay after any change to the layout
+     - Fixed. The level shift compares the buffer output with the buffer's own bias through a pair
+       and a common-source stage, each on an 80 nA tail, and the comparator has 74 instances
+       instead of 136 (doc/sizing/comparator.rst).
+     - signoff/channel.toml in the CI run, extracted channel: 2.99, 2.66 and 3.27 µs at tt, slow_cold and fast_hot (aim 3.3 µs, limit 5 µs).
+   * - R12
+     - The quiet-input pedestal spreads with a sigma of 3.1 mV over 30 seeds, because the summing
+       mirror's pedestal source cannot match three flip-input standing currents after the chopper.
+     - transfer at small inputs in production
+     - Still open. It is the next step of the design, together with the extracted channel in the
+       unit; the aims of ±1 mV and ±3 % gate nothing.
+     - Not rerun on the present design; the 30-seed record of the earlier design is in
+       doc/results/mismatch.rst.
+   * - R13
+     - Quiet comparators at an exactly balanced input are kicked across at every chop edge, and the
+       nominal asymmetry runs take twice the points of a mismatch sample.
+     - cost, and quiet-input power and pedestal
+     - Still open for cost, and wrong in part. In the whole unit at tt (1.5 ms, channel a at 150
+       mV, b and c at the common mode) q_b and q_c pulse for 1.3 to 4 µs after every chop edge:
+       26 edges with the first comparator and 52 with the lean one, which took the run from 21,176
+       to 40,727 time points. A matched long NMOS held on in front of each comparator input, the
+       comparator sensing the chopper's isolated nodes, and a vcm MIM of four times the area each
+       left the pulses at nearly the same times (design notes, Quiet comparators at the chop
+       edges), so the pins' kick is not what decides them: an exactly balanced decision circuit
+       is decided by any disturbance. The channel alone with its input at the
+       common mode does not pulse at all in 1 ms. In silicon, and in every mismatch sample, the
+       comparator's own offset holds it on one side: the 10 asymmetry samples of the CI run took 37,703 to 54,602 time points against 126,754 to 159,102 for the three nominal runs.
+     - Cost table of the CI run (doc/results/ci_cost.rst): asymmetry 154,802 points at tt against about 38,000 for a sample, and tones 191,933 points. Listed under ci_cost.
+
+Review of the lean comparator plan
+----------------------------------
+
+The leaner comparator and its new level shift were reviewed before they were built, by a reader
+who got only the specification and the revised plan. The reader worked the cases by hand and with
+small simulations of single devices and sub-circuits of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - L1
+     - Each preamplifier sink cut to one 2/10 µm unit (20 µm²) puts 1.63 mV of its mismatch at the
+       input, for about 1.79 mV in all against the 1.4 mV target.
+     - risks comparator_offset_sigma
+     - Sinks of two series by two parallel units (160 µm² a side, 4/10 µm units as built), still
+       4:1 against a four-deep lift diode; hand budget in doc/sizing/comparator.rst.
+     - comparator_offset.sp over 30 seeds at tt: 1.35 mV. CI run, cmp_offset on the channel over
+       30 seeds: 1.54 mV, −2.76 to +3.94 mV (limit 2 mV; 1.11 mV with the first comparator on the whole unit).
+   * - L2
+     - The planned latch-type level shift was to be driven from zo and zb, but zb is the buffer's
+       self-bias node and swings only 0.14 to 0.56 V, so the latch never flipped at slow_cold.
+     - blocks comparator_delay
+     - Built instead: zo is compared with zb by an NMOS pair with a PMOS mirror, followed by a
+       common-source stage, each on an 80 nA tail. The follower-driven switches that the revised
+       plan named were tried first and leaked at fast_hot (design notes, Comparator).
+     - Extracted channel delay in the CI run: 2.99, 2.66 and 3.27 µs at tt, slow_cold and fast_hot.
+   * - L3
+     - The planned latch drew 66 nA to 1.2 µA static and up to 1.9 µA at an exactly balanced input.
+     - risks power
+     - Both stages of the level shift are bounded by their tails; two units against one on the zb
+       side set the state at balance.
+     - comparator_current.sp at an exactly balanced input: 572, 507 and 621 nA for the whole
+       comparator at tt, slow_cold and fast_hot. Power row in the CI run: 12.47 µW at tt including a quiet interval with every input at the common mode (limit 15 µW; 9.65 µW with the first comparator).
+   * - L4
+     - Buffer tails of four 0.5/10 µm units draw about 310 nA at tt, not 100 to 200 nA.
+     - minor
+     - 0.3/10 µm units, about 200 nA at tt; the budget is restated from simulation.
+     - comparator_current.sp: 503 nA at ±20 mV at tt for the whole comparator.
+   * - L5
+     - A 1.6 µs schematic budget times the 2.1 ratio of extracted to schematic delay gives 3.39 µs,
+       over the 3.3 µs aim.
+     - minor
+     - Schematic budget 1.5 µs; the channel's schematic gives 1.12, 0.99 and 1.23 µs.
+     - Extracted channel in the CI run: 2.99, 2.66 and 3.27 µs at tt, slow_cold and fast_hot.
+   * - L6
+     - A .nodeset cannot set the state of a comparator whose input is exactly balanced at time zero.
+     - risks comparator_delay and buffer_startup
+     - No .nodeset is used. Benches that start at balance leave the decision circuit at its neutral
+       point, with the level shift held by its 2:1 pair; the delay and start-up benches start
+       decided.
+     - CI run of commit 2bcf53a: every corner run converged; most mismatch samples still fall back to a transient operating point (pending row operating_point). buffer_startup 0.66, 1.53 and 0.13 µs; comparator_delay met at every corner.

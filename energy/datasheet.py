@@ -812,7 +812,9 @@ def build(run_folder, out, channel_folder=None, results=None):
              "corner, from the bench's own print in that run. A run that ngspice stopped has no figure, "
              "and its stop time is given. The row texts are the specification's own. Where one says "
              "extracted, the netlist column tells what was simulated in this run: the whole unit's rows "
-             "on the schematic, comparator_delay also on the extracted channel alone, and the model rows "
+             "on the schematic, comparator_delay and comparator_offset_sigma on the channel's schematic "
+             "with its bias bank and one summing input, comparator_delay also on the extracted channel "
+             "alone, and the model rows "
              "as the model against the schematic. The status is signoff's own, from the run's report, and a "
              "row marked pending is on the pending list in ``signoff/pending`` with its reason and best "
              "figures.\n",
@@ -850,8 +852,8 @@ def build(run_folder, out, channel_folder=None, results=None):
 
     delay_limit = next(row["max"] for row in limits["spec"] if row["name"] == "comparator_delay")
     unit_points, unit_stops = delay_points(run)
-    delay_sources = [(f"whole unit, {run_netlist(run)}", True, unit_points)]
-    described = [f"the whole unit's delay bench of run {run['name']} ({run_netlist(run)}) at "
+    delay_sources = [(f"channel in its bench, {run_netlist(run)}", True, unit_points)]
+    described = [f"the delay bench of run {run['name']}, the channel with its bias bank and one summing input ({run_netlist(run)}), at "
                  + (words(unit_points) or "no corner")]
     if channel:
         channel_points, channel_stops = delay_points(channel)

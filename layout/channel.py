@@ -406,89 +406,84 @@ def transconductor(sheet, net, gap):
     degeneration = [("s1" if segment == 1 else "s2" if segment == 12 else None, None) for segment in range(1, 13)]
     bank.resistors(0.5, 100, degeneration, "vss")
 
-    # output mirrors, copy and reference strings interleaved, then the cascodes and the chopper
-    mirrors = sheet.row(net, "vss d1 d2 x1 y1 x2 y2")
-    mirrors.dummy("n", 1, 10, "vss")
+    # output mirrors, one string of two units each: the reference string's units on both sides of
+    # the copy string (x y y x), then the cascodes and the chopper
+    mirrors = sheet.row(net, "vss d1 d2 x1 y1 x2 y2 n1_m/n2_m")
+    mirrors.dummy("n", 2, 10, "vss")
     for side in ("1", "2"):
-        for drain in ("x", "y", "y", "x"):
-            mirrors.chain("n", 1, 10, drain + side, "d" + side, "vss", 2, "vss")
-    mirrors.dummy("n", 1, 10, "vss")
+        mirrors.mos("n", 2, 10, "n" + side + "_m", "d" + side, "vss", "vss")
+        mirrors.chain("n", 2, 10, "y" + side, "d" + side, "vss", 2, "vss")
+        mirrors.mos("n", 2, 10, "x" + side, "d" + side, "n" + side + "_m", "vss")
+    mirrors.dummy("n", 2, 10, "vss")
 
     cascodes = sheet.row(net, "in ri gp rc gn vcm vdd vss vcas x1 y1 x2 y2 d1 d2 oa ob outa outb clk clkb")
-    cascodes.chain("n", 0.5, 10, "vcas", "vcas", "vss", 8, "vss")
+    cascodes.chain("n", 0.5, 10, "vcas", "vcas", "vss", 4, "vss")
     cascodes.mos("n", 8, 1, "d1", "vcas", "x1", "vss")
     cascodes.mos("n", 8, 1, "ob", "vcas", "y1", "vss")
     cascodes.mos("n", 8, 1, "oa", "vcas", "y2", "vss")
     cascodes.mos("n", 8, 1, "d2", "vcas", "x2", "vss")
     chopper_nmos(cascodes)
 
-    # input pair in its two source wells, A A B B B B A A, between the PMOS cascodes
+    # input pair in its two source wells, A B B A, between the PMOS cascodes; the halves that meet
+    # at one output (1a with 2b, 2a with 1b) sit side by side
     pair = sheet.row(net, "ri gp rc gn s1 s2 p1a p1b p2a p2b oa ob d1 d2 vcas vdd clk clkb")
     pair.mos("p", 5, 1, "oa", "vcas", "p1a", "p1a")
     pair.mos("p", 5, 1, "d1", "vcas", "p1b", "p1b")
-    pair.dummy("p", 5, 2, "s1")
-    for drain, gate, source in (("p1a", "gp", "s1"), ("p1b", "gp", "s1"),
-                                ("p2a", "gn", "s2"), ("p2b", "gn", "s2"), ("p2b", "gn", "s2"), ("p2a", "gn", "s2"),
-                                ("p1b", "gp", "s1"), ("p1a", "gp", "s1")):
-        pair.mos("p", 5, 2, drain, gate, source, source)
-    pair.dummy("p", 5, 2, "s1")
+    pair.dummy("p", 10, 2, "s1")
+    for drain, gate, source in (("p1a", "gp", "s1"), ("p2b", "gn", "s2"), ("p2a", "gn", "s2"), ("p1b", "gp", "s1")):
+        pair.mos("p", 10, 2, drain, gate, source, source)
+    pair.dummy("p", 10, 2, "s1")
     pair.mos("p", 5, 1, "ob", "vcas", "p2a", "p2a")
     pair.mos("p", 5, 1, "d2", "vcas", "p2b", "p2b")
     chopper_pmos(pair)
 
-    # tails, 15 units a side interleaved over two rows about the bias diode
-    for pattern in ("ABABABABCBABABABA", "BABABABCEABABABA"):
+    # tails, 8 units a side interleaved over two rows about the bias diode and the cascode bias unit
+    for pattern in ("ABABCBABA", "BABAEABAB"):
         tails = sheet.row(net, "vdd ib s1 s2" + (" vcas" if "E" in pattern else ""))
-        tails.dummy("p", 2, 10, "vdd")
+        tails.dummy("p", 4, 10, "vdd")
         for unit in pattern:
             drain = {"A": "s1", "B": "s2", "C": "ib", "E": "vcas"}[unit]
-            tails.mos("p", 2, 10, drain, "ib", "vdd", "vdd")
-        tails.dummy("p", 2, 10, "vdd")
+            tails.mos("p", 4, 10, drain, "ib", "vdd", "vdd")
+        tails.dummy("p", 4, 10, "vdd")
 
 
 def comparator(sheet, net, gap):
-    """Preamplifier, decision circuit and output buffer."""
-    lift = sheet.row(net, "vss pl", gap)
-    lift.chain("n", 2, 10, "pl", "pl", "vss", 16, "vss")
+    """Preamplifier, decision circuit, output buffer and level shift."""
+    # preamplifier sinks, A B over B A with the drains in the middle, then the lift, diodes and floor clamps
+    sinks = sheet.row(net, "pa vss pb pl", gap)
+    sinks.dummy("n", 4, 10, "vss")
+    sinks.chain("n", 4, 10, "pa", "pl", "vss", 2, "vss")
+    sinks.chain("n", 4, 10, "vss", "pl", "pb", 2, "vss")
+    sinks.dummy("n", 4, 10, "vss")
+    sinks.chain("n", 4, 10, "pl", "pl", "vss", 4, "vss")
 
-    # preamplifier loads, pa side left and pb side right of the middle, floor references, level shift bias
-    loads = sheet.row(net, "pa vss pb pl fg fr tail1 fb zl")
-    loads.chain("n", 2, 10, "pa", "pl", "vss", 4, "vss")
-    loads.mos("n", 1, 5, "pa", "pa", "pl", "vss")
-    loads.mos("n", 1, 1, "tail1", "fg", "pa", "vss")
-    loads.mos("n", 1, 1, "tail1", "fg", "pb", "vss")
-    loads.mos("n", 1, 5, "pb", "pb", "pl", "vss")
-    loads.chain("n", 2, 10, "vss", "pl", "pb", 4, "vss")
-    for index in range(4):
-        loads.mos("n", 1, 5, "fr", "fr", "pl", "vss")
-    for index in range(4):
-        loads.mos("n", 1, 1, "fg", "fg", "fr", "vss")
-    loads.dummy("n", 0.5, 10, "vss")
-    for drain in ("fb", "zl", "fb"):
-        loads.mos("n", 0.5, 10, drain, "fb", "vss", "vss")
-    loads.dummy("n", 0.5, 10, "vss")
+    loads = sheet.row(net, "pa vss pb pl tail1")
+    loads.dummy("n", 4, 10, "vss")
+    loads.chain("n", 4, 10, "pb", "pl", "vss", 2, "vss")
+    loads.chain("n", 4, 10, "vss", "pl", "pa", 2, "vss")
+    loads.dummy("n", 4, 10, "vss")
+    loads.mos("n", 2, 5, "pa", "pa", "pl", "vss")
+    loads.mos("n", 0.5, 1, "tail1", "pb", "pa", "vss")
+    loads.mos("n", 0.5, 1, "tail1", "pa", "pb", "vss")
+    loads.mos("n", 2, 5, "pb", "pb", "pl", "vss")
 
-    # preamplifier pair over two rows, B A A B under A B B A
-    inner = sheet.row(net, "pa tail1 pb vcm in")
-    inner.skip(30)
-    inner.dummy("p", 4, 10, "tail1")
-    for side in "BAAB":
-        inner.mos("p", 4, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
-    inner.dummy("p", 4, 10, "tail1")
+    # preamplifier pair, A B over B A in its own well, then the gm pair in its own
+    for index, pattern in enumerate(("AB", "BA")):
+        pair = sheet.row(net, "pa tail1 pb in vcm" + (" dx tail2 dy" if index else ""))
+        pair.dummy("p", 8, 10, "tail1")
+        for side in pattern:
+            pair.mos("p", 8, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
+        pair.dummy("p", 8, 10, "tail1")
+    pair.dummy("p", 2, 2, "tail2")
+    pair.mos("p", 2, 2, "dx", "pa", "tail2", "tail2")
+    pair.mos("p", 2, 2, "dy", "pb", "tail2", "tail2")
+    pair.dummy("p", 2, 2, "tail2")
 
-    # gm stage, decision quad about its centre (diodes outside) and buffer beside the second half
-    decision = sheet.row(net, "pa/zr tail1/zf dx tail2 pb/zo vss dy in/q vcm qs rc cg zp zb zn fb zl vdd")
-    decision.skip(30)
-    decision.dummy("p", 4, 10, "tail1")
-    for side in "ABBA":
-        decision.mos("p", 4, 10, *(("pa", "in") if side == "A" else ("pb", "vcm")), "tail1", "tail1")
-    decision.dummy("p", 4, 10, "tail1")
-    decision.dummy("p", 1, 2, "tail2")
-    decision.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
-    decision.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
-    decision.mos("p", 1, 2, "dy", "pb", "tail2", "tail2")
-    decision.mos("p", 1, 2, "dx", "pa", "tail2", "tail2")
-    decision.dummy("p", 1, 2, "tail2")
+    # decision lift and clamp replicas, then the quad about its centre (diodes outside) between its clamps
+    decision = sheet.row(net, "tail2 dx vss dy qs/zr rc/zs cg/q zb zo zn shift zm zp vdd")
+    decision.mos("n", 1, 2, "qs", "qs", "vss", "vss")
+    decision.mos("n", 0.5, 1, "cg", "cg", "rc", "vss")
+    decision.mos("n", 0.7, 2.8, "rc", "rc", "qs", "vss")
     decision.mos("n", 0.5, 1, "tail2", "cg", "dx", "vss")
     decision.dummy("n", 0.7, 2.8, "vss")
     decision.mos("n", 0.7, 2.8, "dx", "dx", "qs", "vss")
@@ -498,58 +493,54 @@ def comparator(sheet, net, gap):
     decision.dummy("n", 0.7, 2.8, "vss")
     decision.mos("n", 0.5, 1, "tail2", "cg", "dy", "vss")
 
-    # buffer input pairs next to the quad, then the follower, switch and inverter
-    decision.dummy("p", 0.5, 0.5, "vdd")
-    decision.mos("p", 0.5, 0.5, "zb", "dx", "zp", "vdd")
-    decision.mos("p", 0.5, 0.5, "zo", "dy", "zp", "vdd")
-    decision.dummy("p", 0.5, 0.5, "vdd")
+    # buffer input pairs, then the level shift folded back towards the NMOS half
     decision.dummy("n", 0.5, 0.5, "vss")
-    decision.mos("n", 0.5, 0.5, "zo", "dy", "zn", "vss")
     decision.mos("n", 0.5, 0.5, "zb", "dx", "zn", "vss")
+    decision.mos("n", 0.5, 0.5, "zo", "dy", "zn", "vss")
     decision.dummy("n", 0.5, 0.5, "vss")
-    decision.mos("n", 0.5, 10, "zf", "fb", "vss", "vss")
-    decision.mos("n", 0.5, 1, "vdd", "zo", "zf", "vss")
-    decision.mos("n", 0.5, 1, "zr", "zf", "vss", "vss")
-    decision.mos("n", 0.5, 0.5, "q", "zr", "vss", "vss")
-    decision.mos("p", 0.5, 0.5, "q", "zr", "vdd", "vdd")
+    decision.dummy("p", 0.5, 0.5, "vdd")
+    decision.mos("p", 0.5, 0.5, "zo", "dy", "zp", "vdd")
+    decision.mos("p", 0.5, 0.5, "zb", "dx", "zp", "vdd")
+    decision.dummy("p", 0.5, 0.5, "vdd")
+    decision.mos("p", 0.5, 0.5, "zm", "zm", "vdd", "vdd")
+    decision.mos("p", 0.5, 0.5, "zr", "zm", "vdd", "vdd")
+    decision.mos("p", 0.5, 0.5, "zs", "zr", "vdd", "vdd")
+    decision.mos("p", 0.5, 0.5, "q", "zs", "vdd", "vdd")
+    decision.mos("n", 0.5, 0.5, "q", "zs", "vss", "vss")
+    decision.mos("n", 0.5, 0.5, "zr", "zb", "shift", "vss")
+    decision.mos("n", 0.5, 0.5, "zr", "zb", "shift", "vss")
+    decision.mos("n", 0.5, 0.5, "zm", "zo", "shift", "vss")
 
-    # The four load units of zr are drawn as one 4 um device, which LVS merges with
-    # the schematic's parallel units. Four separate 10 um gates would put some 50 um
-    # of track on zr, whose rise at 40 nA sets the slower output edge.
-    decision.mos("p", 4, 10, "zr", "zl", "vdd", "vdd")
-    decision.mos("n", 0.7, 2.8, "rc", "rc", "qs", "vss")
-    decision.mos("n", 1, 2, "qs", "qs", "vss", "vss")
-    decision.mos("n", 0.5, 1, "cg", "cg", "rc", "vss")
+    # buffer's NMOS tail, level shift tails and their diode
+    # The 0.3 um tail units are joined through tracks, since a joint at the device leaves
+    # too little Metal1 (M1.d) on so narrow a contact.
+    tails = sheet.row(net, "vss zb zn fb shift zs n1/n3 n2")
+    for top, bottom in (("n1", "vss"), ("n2", "n1"), ("n3", "n2"), ("zn", "n3")):
+        tails.mos("n", 0.3, 10, top, "zb", bottom, "vss")
+    tails.dummy("n", 0.5, 10, "vss")
+    for drain in ("shift", "zs", "shift", "zs", "fb", "zs", "shift", "zs", "shift"):
+        tails.mos("n", 0.5, 10, drain, "fb", "vss", "vss")
+    tails.dummy("n", 0.5, 10, "vss")
 
-    # current sources from the 20 nA diode, then the diode of the switch load
-    sources = sheet.row(net, "vdd ib tail1 tail2 fb zl")
+    # current sources from the 20 nA diode, the clamp reference and the buffer's PMOS tail
+    sources = sheet.row(net, "vdd ib tail1 tail2 fb cg zb zp p1/p3 p2")
     sources.dummy("p", 1, 10, "vdd")
     for drain in ("tail1", "tail1", "tail2", "tail1", "ib", "tail1", "tail2", "tail1", "tail2", "fb"):
         sources.mos("p", 1, 10, drain, "ib", "vdd", "vdd")
     sources.dummy("p", 1, 10, "vdd")
-    sources.mos("p", 1, 10, "zl", "zl", "vdd", "vdd")
-    sources.dummy("p", 1, 10, "vdd")
-
-    clamps = sheet.row(net, "vdd ib fg cg")
-    clamps.chain("p", 1, 10, "fg", "ib", "vdd", 4, "vdd")
-    clamps.chain("p", 1, 10, "cg", "ib", "vdd", 8, "vdd")
-
-    # buffer tails, 20 units in series each
-    sinks = sheet.row(net, "vss zb zn")
-    sinks.chain("n", 0.5, 10, "zn", "zb", "vss", 20, "vss")
-
-    feeds = sheet.row(net, "vdd zb zp")
-    feeds.chain("p", 0.5, 10, "zp", "zb", "vdd", 20, "vdd")
+    sources.chain("p", 1, 10, "cg", "ib", "vdd", 4, "vdd")
+    for top, bottom in (("p1", "vdd"), ("p2", "p1"), ("p3", "p2"), ("zp", "p3")):
+        sources.mos("p", 0.3, 10, top, "zb", bottom, "vdd")
 
 
 def rectifier(sheet, net, gap):
     """Pass switches with their drive, the flip mirror and the replica of the summing input."""
-    nmos = sheet.row(net, "vss rep vg f fd q qb outa outb iout", gap)
+    # the standing sink's units on both sides of the replica string (s r r s)
+    nmos = sheet.row(net, "vss rep vg f fd q qb outa outb iout stand_m", gap)
     nmos.mos("n", 2, 1, "vg", "vg", "rep", "vss")
-    for index in range(2):
-        nmos.chain("n", 0.5, 10, "rep", "rep", "vss", 2, "vss")
-    for index in range(2):
-        nmos.chain("n", 0.5, 10, "f", "rep", "vss", 2, "vss")
+    nmos.mos("n", 1, 10, "stand_m", "rep", "vss", "vss")
+    nmos.chain("n", 1, 10, "rep", "rep", "vss", 2, "vss")
+    nmos.mos("n", 1, 10, "f", "rep", "stand_m", "vss")
     nmos.mos("n", 2, 1, "fd", "vg", "f", "vss")
     nmos.mos("n", 0.5, 0.45, "qb", "q", "vss", "vss")
     nmos.mos("n", 0.5, 0.45, "outb", "q", "iout", "vss")
@@ -557,14 +548,14 @@ def rectifier(sheet, net, gap):
     nmos.mos("n", 0.5, 0.45, "outa", "qb", "iout", "vss")
     nmos.mos("n", 0.5, 0.45, "outb", "qb", "f", "vss")
 
+    # bias diode about the replica source (ib vg ib), then the flip mirror between dummies
     pmos = sheet.row(net, "vdd ib vg fd iout q qb")
-    for index in range(10):
-        pmos.mos("p", 1, 10, "ib", "ib", "vdd", "vdd")
-    for index in range(5):
-        pmos.mos("p", 1, 10, "vg", "ib", "vdd", "vdd")
-    for index in range(2):
-        pmos.mos("p", 2, 10, "fd", "fd", "vdd", "vdd")
-        pmos.mos("p", 2, 10, "iout", "fd", "vdd", "vdd")
+    for drain in ("ib", "vg", "ib"):
+        pmos.mos("p", 5, 10, drain, "ib", "vdd", "vdd")
+    pmos.dummy("p", 4, 10, "vdd")
+    pmos.mos("p", 4, 10, "fd", "fd", "vdd", "vdd")
+    pmos.mos("p", 4, 10, "iout", "fd", "vdd", "vdd")
+    pmos.dummy("p", 4, 10, "vdd")
     pmos.mos("p", 0.5, 0.4, "qb", "q", "vdd", "vdd")
 
 

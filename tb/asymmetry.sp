@@ -13,5 +13,6 @@ Vsc sc 0 1.5
 save v(vout) v(vcm) v(xdut.s_a) v(xdut.xch_a.xrec.f) v(xdut.q_a) v(vdd)
 tran 1u 5.75m 0 1u
 wrdata asymmetry.dat v(vout) v(vcm) v(xdut.s_a) v(xdut.xch_a.xrec.f) v(xdut.q_a) v(vdd)
+rusage all
 .endc
 .end

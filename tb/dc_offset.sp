@@ -11,5 +11,6 @@ Bsc sc 0 v = 1.5 + v(step)
 save v(vout) v(vcm)
 tran 1u 1m 0 1u
 wrdata dc_offset.dat v(vout) v(vcm)
+rusage all
 .endc
 .end

@@ -110,5 +110,6 @@ foreach tag idle mid
 end
 echo "phase_margin_deg = $&pm_worst"
 echo "unity_gain_hz = $&ugf_worst"
+rusage all
 .endc
 .end

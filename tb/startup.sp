@@ -13,5 +13,6 @@ wrdata startup_positive.dat v(xdut.q_a) v(vdd) i(Vdd)
 alter Vsa dc=1.48
 tran 0.1u 300u 0 0.5u
 wrdata startup_negative.dat v(xdut.q_a) v(vdd) i(Vdd)
+rusage all
 .endc
 .end

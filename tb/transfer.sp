@@ -13,5 +13,6 @@ Bsc sc 0 v = 1.5 + v(amp)*sin(2*pi*875*time)
 save v(vout) v(vcm)
 tran 1u 11.434m 0 1u
 wrdata transfer.dat v(vout) v(vcm)
+rusage all
 .endc
 .end

@@ -1,4 +1,4 @@
-comparator supply current with inp held at +20 mV and at -20 mV
+comparator supply current with inp held at +20 mV, at -20 mV and at zero
 .include circuits/comparator.spice
 
 Vdd vdd 0 {vdd}
@@ -19,7 +19,7 @@ Xwire q 0 cparasitic c=20f
 XPload qb q vddl vddl sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNload qb q 0 0 sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
 
 .control
 save i(Vdd)
@@ -37,5 +37,12 @@ let idd_pos_na = $idd_pos
 let idd_na = (idd_pos_na + idd_neg_na)/2 + abs(idd_pos_na - idd_neg_na)/2
 echo "idd_neg_na = $&idd_neg_na"
 echo "idd_na = $&idd_na"
+
+* exactly balanced input, bounded by the level shift's tails
+alter Vsp dc=1.5
+tran 0.1u 100u 0 0.5u
+meas tran i_bal avg i(Vdd) from=50u to=100u
+let idd_bal_na = -i_bal*1e9
+echo "idd_bal_na = $&idd_bal_na"
 .endc
 .end

@@ -19,16 +19,16 @@ Xwire q 0 cparasitic c=20f
 XPload qb q vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNload qb q 0 0 sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
 
 .control
-save v(q) v(half) @n.xdut.xptail3_1.nsg13_hv_pmos[ids] @n.xdut.xptail3_2.nsg13_hv_pmos[ids]
+save v(q) v(half) @n.xdut.xpbtail_4.nsg13_hv_pmos[ids]
 
 * last sample with q on the wrong side of vdd/2, counted from the ramp's end
 tran 0.05u 200u 0 0.2u
 let vq = v(q) - v(half)
 let t_pos = vecmax(time * (vq lt 0))
-let ibuf = @n.xdut.xptail3_1.nsg13_hv_pmos[ids] + @n.xdut.xptail3_2.nsg13_hv_pmos[ids]
+let ibuf = @n.xdut.xpbtail_4.nsg13_hv_pmos[ids]
 meas tran ibuf_pos avg ibuf from=150u to=200u
 meas tran q_pos avg v(q) from=150u to=200u
 let ibuf_pos_na = abs(ibuf_pos)*1e9
@@ -42,7 +42,7 @@ alter Vsp dc=1.48
 tran 0.05u 200u 0 0.2u
 let vq = v(q) - v(half)
 let t_neg = vecmax(time * (vq gt 0))
-let ibuf = @n.xdut.xptail3_1.nsg13_hv_pmos[ids] + @n.xdut.xptail3_2.nsg13_hv_pmos[ids]
+let ibuf = @n.xdut.xpbtail_4.nsg13_hv_pmos[ids]
 meas tran ibuf_neg avg ibuf from=150u to=200u
 meas tran q_neg avg v(q) from=150u to=200u
 let ibuf_neg_na = abs(ibuf_neg)*1e9
