@@ -7,7 +7,7 @@ BENCH ?= tones
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset records cost robustness datasheet
+.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset records cost robustness compare datasheet
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -89,6 +89,13 @@ records: setup cost
 		--figures offset_mv,pedestal_mv
 	$(PYTHON) -m energy.records runs $(RUN) startup doc/results/ci_startup.rst --title "Start-up bench, every corner" \
 		--figures time_us,supply_positive_ua,supply_negative_ua
+
+# every figure of two whole runs of signoff/energy.toml against a tenth of its margin, here the
+# tighter transient tolerances (BEFORE) against the present ones (RUN)
+BEFORE ?= build/signoff/before
+compare: setup
+	$(PYTHON) -m energy.records compare $(BEFORE) $(RUN) doc/results/tolerances.rst \
+		--title "Figures with the tighter and the present transient tolerances"
 
 # simulation cost of every run of a whole sign-off run folder
 cost: setup

@@ -101,12 +101,16 @@ Timestep too small at comparator decisions
    design with the maximum step at ×0.98 and ×1.02 and the stop time at +0.01 %
    (``make robustness``, doc/results/robustness.rst).
 
-   Looser tolerances were tried afterwards on the channel's delay bench (schematic, old
-   comparator, trtol = 1). reltol = 1e-4 with chgtol = 1e-15 and abstol = 1e-13 moved the delay by
-   at most 2 ns at every corner and cut the CPU time by 35 to 40 %. It was not kept: a hundred
-   times looser charge tolerance lets the step at a decision node of a few fF grow by about as
-   much as trtol = 1 shrank it, which would undo the cure. reltol = 5e-5, chgtol = 1e-17 and
-   abstol = 1e-14 stay.
+   Looser tolerances were then tried on a 1.5 ms asymmetry deck of the whole unit at tt (b and
+   c 2 mV above the common mode, trtol = 1), where channel a decides at 0.572 ms. With
+   reltol = 1e-4, abstol = 1e-13 and chgtol = 1e-15 ngspice stopped there with "Timestep too
+   small", so a hundredfold looser charge tolerance undoes the cure. With reltol = 1e-4,
+   abstol = 1e-14 and chgtol = 1e-16 the deck ran to the end, also with the maximum step at
+   ×0.98 and ×1.02 and the stop time at +0.01 %, with 30 % fewer time points (7,122 against
+   10,194) and the output within 0.03 mV of the tighter run. reltol alone saved 15 %, chgtol
+   alone 17 % and abstol = 1e-13 alone 6 %. reltol = 1e-4, abstol = 1e-14 and chgtol = 1e-16
+   are kept in every transient bench, and the former stop cases were rerun with them
+   (doc/results/robustness.rst).
 
 Start of the tones with the comparators at balance
    On the lean unit the tones bench stopped with "Timestep too small" at 2.49993 ms at tt and
@@ -130,8 +134,22 @@ Quiet comparators at the chop edges
    ri and rc (48 pulses), and a vcm MIM of 80 µm instead of 40 µm (42 pulses). So the pins' kick
    is not what decides them. An exactly balanced equal-β decision circuit has no preferred side,
    and any disturbance at an edge decides it. A part with any offset, or a mismatch sample, sits
-   on one side. Not fixed: it costs the nominal runs with quiet channels (asymmetry, and the steps
-   and quiet interval of tones) about twice the time points of a mismatch sample.
+   on one side.
+
+   The pulses also moved the figure. Each one swaps a quiet channel's rectifier for a few µs,
+   and the nominal asymmetry at tt was 0.061 % with the pulses against 0.0030 % without them
+   (whole-unit asymmetry runs at tt with the same tolerances, b and c at 1.5 V and at 1.502 V). Both are far inside the 1.5 % limit, and a
+   part whose comparator offset is within the chopper's kick of about 0.8 mV will show the
+   larger one.
+
+   Fix in the benches: in the asymmetry and start-up benches b and c sit 2 mV above the common
+   mode, as a quiet band's own offset would hold them. The 1.5 ms deck at tt then took 10,194
+   time points instead of 42,347, with no pulse on q_b or q_c. Their output adds about 4.5 mV to
+   both half-cycle means of about 104 mV, which lowers the asymmetry ratio by about 4 % of
+   itself. They sit above and not below the common mode because the operating point fails with
+   a comparator's q low (see Operating point of the lean channel). The tones bench keeps its
+   quiet channels at the common mode, because its steps are read against the quiet interval
+   and that interval is the comparators' worst case for current.
 
 Kick on the comparator inputs
    The chopper's switches and the transconductor's gate charge kicked in_b by about ±2.5 mV and vcm
@@ -397,14 +415,26 @@ Operating point of the lean channel
    With the lean comparator the channel's operating point at a negative input fails gmin
    stepping and converges only by source stepping, and in a transient bench source stepping can
    fail too, so ngspice falls back to a transient operating point. On the channel alone at tt the
-   operating point converged by gmin stepping at 0, +10 and +15 mV and not at −10 and −15 mV;
-   with ngspice's debug prints the first node to go NaN is the input pin. The first comparator
-   with the new transconductor converged at −15 mV, the lean comparator with the old one did
-   not. A .nodeset of q, zo, dx and dy, a .nodeset of the level shift's nodes, a 5 nA keeper
-   on the level shift's mirror and itl1 = 400 each left it failing. In the CI run of commit
-   2bcf53a every corner run converged, and 7 of the 10 asymmetry samples and 29 of the 30
-   cmp_offset samples fell back. Not fixed. The runs with a fallback ran to the end, and their
-   start-up is outside every measured window.
+   operating point converged by gmin stepping at 0, +1, +10 and +15 mV and not at −1, −10 and
+   −15 mV; with ngspice's debug prints the first node to go NaN is the input pin. The first
+   comparator with the new transconductor converged at −15 mV, the lean comparator with the old
+   one did not. A .nodeset of q, zo, dx and dy, a .nodeset of the level shift's nodes, a 5 nA
+   keeper on the level shift's mirror and itl1 = 400 each left it failing, and so did
+   gminsteps = 100, gmin = 1e-11 or 1e-14, gminfactor = 2 or 100, noopiter, rshunt = 1e11 and a
+   .nodeset of all 81 nodes of the channel at their solved values.
+
+   Two trials narrow it down. The comparator alone converges at −15 to +15 mV, and the channel
+   converges at −1 mV with q held by a source at either rail. So the continuation fails where q
+   must cross to its low state while it drives the rectifier, and ngspice's rhigh models in the
+   transconductor report voltages beyond their range on the way. A .nodeset of all 123 nodes of
+   the bench at their solved values does converge at once, but such a list holds for one input,
+   corner and sample only, so it is not used.
+
+   The benches start where they can with q high: the quiet channels of the asymmetry and start-up
+   benches sit 2 mV above the common mode, and the comparator offset sweep starts at +15 mV and
+   falls first. A mismatch sample of the asymmetry bench still falls back when channel a's own
+   offset sets its q low at the start, since channel a starts exactly at the common mode. Those
+   runs ran to the end, and their start-up is outside every measured window. Not fixed.
 
 Slow runs at slow_cold
    At slow_cold every time point cost about four times as much as at tt (113 against 27 ms in

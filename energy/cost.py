@@ -6,7 +6,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from energy.records import RecordError, folder_netlist, run_key
+from energy.records import RecordError, folder_netlist, run_key, write_record
 
 RUSAGE = {
     "analysis_s": re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M),
@@ -155,15 +155,8 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--title", required=True)
     args = parser.parse_args(argv)
-    try:
-        text = cost_table(bench_costs(args.folder), args.title, "the run folders' run.log",
-                          folder_netlist(args.folder))
-    except RecordError as error:
-        print(f"cost: {error}", file=sys.stderr)
-        return 1
-    Path(args.output).write_text(text)
-    print(text)
-    return 0
+    return write_record("cost", args.output, lambda: cost_table(
+        bench_costs(args.folder), args.title, "the run folders' run.log", folder_netlist(args.folder)))
 
 
 if __name__ == "__main__":

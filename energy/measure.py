@@ -150,20 +150,24 @@ def worst_delay(t, cause, effect, cause_level, effect_level, start=0.0, stop=mat
     return float(max(rising.max(), falling.max()))
 
 
-def trip_offset(t, stimulus, output, level, turn):
-    """Mean of the rising trip (before turn) and the falling trip (after it) of a triangle sweep.
+def trip_offset(t, stimulus, output, level, turn, first="rise"):
+    """Mean of the two trips of a triangle sweep that turns at turn, with the trips read on the stimulus.
 
-    Both trips are needed: a record with one of them missing is a failed measurement.
+    first names the output's edge before the turn ("rise" for a sweep that starts low); the other
+    edge must follow it. A record with either trip missing is a failed measurement.
     """
+    if first not in ("rise", "fall"):
+        raise MeasurementError(f"first must be rise or fall, not {first}")
+    second = "fall" if first == "rise" else "rise"
     t, stimulus = _check(t, stimulus)
     _, output = _check(t, output)
-    rising = crossings(t[t <= turn], output[t <= turn], level, "rise")
-    falling = crossings(t[t >= turn], output[t >= turn], level, "fall")
-    if rising.size != 1 or falling.size != 1:
-        raise MeasurementError(f"expected one trip each way, found {rising.size} rising "
-                               f"and {falling.size} falling")
-    up = float(np.interp(rising[0], t, stimulus))
-    down = float(np.interp(falling[0], t, stimulus))
+    before = crossings(t[t <= turn], output[t <= turn], level, first)
+    after = crossings(t[t >= turn], output[t >= turn], level, second)
+    if before.size != 1 or after.size != 1:
+        raise MeasurementError(f"expected one trip each way, found {before.size} {first} "
+                               f"and {after.size} {second}")
+    trips = {first: float(np.interp(before[0], t, stimulus)), second: float(np.interp(after[0], t, stimulus))}
+    up, down = trips["rise"], trips["fall"]
     return (up + down) / 2, up, down
 
 

@@ -124,7 +124,7 @@ def cmp_offset(folder):
     record = measure.read_wrdata(folder / "cmp_offset.dat", ["in", "vcm", "q", "vdd"])
     level = float(np.median(record["vdd"])) / 2
     offset, up, down = measure.trip_offset(record["time"], record["in"] - record["vcm"], record["q"],
-                                           level, 0.5e-3)
+                                           level, 0.5e-3, first="fall")
     return {"offset_mv": offset * 1e3, "trip_rising_mv": up * 1e3, "trip_falling_mv": down * 1e3}
 
 

@@ -1,13 +1,16 @@
 jalon-energy asymmetry: 150 mV at 875 Hz on channel a alone
 * One channel at a time, because an 875 Hz tone falls in one band of the filter bank and three
-* channels in phase would average their mismatch. b and c sit exactly at the common mode.
+* channels in phase would average their mismatch.
+* b and c sit 2 mV above the common mode, as a quiet band's own offset would hold them. Exactly at
+* the common mode their comparators have no preferred side, and every chop edge kicks them
+* across, which triples the time points of the run.
 * The first period settles; periods 1 to 4 are measured.
 .include tb/common.inc
 Vdd vdd 0 {vdd}
 
 Bsa sa 0 v = 1.5 + 0.15*sin(2*pi*875*time)
-Vsb sb 0 1.5
-Vsc sc 0 1.5
+Vsb sb 0 1.502
+Vsc sc 0 1.502
 
 .control
 save v(vout) v(vcm) v(xdut.s_a) v(xdut.xch_a.xrec.f) v(xdut.q_a) v(vdd)

@@ -31,7 +31,7 @@ Isc vdd s_c 10n
 Xsum vdd 0 iout s_b s_c isum ib_sum sum_mirror
 Visum isum 0 1.5
 
-.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e13
 
 * chop clock, the unit's complementary 4.096 kHz phases, 20 ns edges through 2 kOhm
 Vtick tick 0 pulse(0 1 0 20n 20n 122.0503u 244.1406u)

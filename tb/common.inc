@@ -19,7 +19,7 @@ Rc sc in_c 50k
 * detector load
 Xload vout 0 cap_cmim w=25.8u l=25.8u
 
-.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e13
 
 * chop clock, 4.096 kHz complementary phases from the chip's clock generator: drivers that
 * follow vdd, 20 ns edges, 2 kOhm each

@@ -131,6 +131,28 @@ def test_trip_offset_is_the_mean_of_both_trips(offset):
     assert up - down == pytest.approx(3e-3, abs=5e-5)
 
 
+def falling_triangle(offset, lag, points=4001):
+    t = np.linspace(0, 2e-3, points)
+    stimulus = -0.015 + 0.030 * np.abs(t - 1e-3) / 1e-3
+    falling = (t <= 1e-3) & (stimulus > offset - lag)
+    rising = (t > 1e-3) & (stimulus > offset + lag)
+    return t, stimulus, np.where(rising | falling, 3.3, 0.0)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_trip_offset_of_a_sweep_that_falls_first(offset):
+    t, stimulus, q = falling_triangle(offset, lag=1.5e-3)
+    mean, up, down = measure.trip_offset(t, stimulus, q, 1.65, 1e-3, first="fall")
+    assert mean == pytest.approx(offset, abs=2e-5)
+    assert up - down == pytest.approx(3e-3, abs=5e-5)
+
+
+def test_falling_sweep_read_as_rising_fails():
+    t, stimulus, q = falling_triangle(2e-3, lag=1.5e-3)
+    with pytest.raises(MeasurementError):
+        measure.trip_offset(t, stimulus, q, 1.65, 1e-3)
+
+
 def test_record_with_one_trip_fails():
     t, stimulus, _ = triangle(0, 0)
     q = np.where(stimulus > 0.01, 3.3, 0.0)

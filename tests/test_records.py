@@ -113,3 +113,41 @@ def test_record_says_what_was_simulated_or_fails(tmp_path):
     assert records.record_simulated(text, "t.rst") == "extracted channel, other blocks schematic"
     with pytest.raises(records.RecordError):
         records.record_simulated(text.replace("Simulated:", "Ran:"), "t.rst")
+
+
+def values_file(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line},schematic\n" for line in lines))
+    return records.read_values(path)
+
+
+def test_compare_judges_a_tenth_of_the_margin(tmp_path):
+    bounds = {"transfer": ("max", 3.0), "output_stability": ("min", 45.0)}
+    before = values_file(tmp_path / "a.csv", ["transfer,tt,1.0,%", "output_stability,tt,65.0,deg"])
+    after = values_file(tmp_path / "b.csv", ["transfer,tt,1.3,%", "output_stability,tt,63.5,deg"])
+    text = records.compare_table(before, after, bounds, "T", "x")
+    assert "1 of 2 bounded figures moved by at most a tenth of their margin; 1 moved by more." in text
+    cells = [line.strip() for line in text.splitlines()]
+    transfer = cells.index("* - transfer")
+    assert cells[transfer + 5:transfer + 8] == ["- +0.3", "- 0.2", "- no"]
+    stability = cells.index("* - output_stability")
+    assert cells[stability + 5:stability + 8] == ["- -1.5", "- 2", "- yes"]
+
+
+def test_compare_needs_the_same_figures_in_both_runs(tmp_path):
+    before = values_file(tmp_path / "a.csv", ["transfer,tt,1.0,%", "transfer,fast_hot,2.0,%"])
+    after = values_file(tmp_path / "b.csv", ["transfer,tt,1.0,%"])
+    with pytest.raises(records.RecordError):
+        records.compare_table(before, after, {"transfer": ("max", 3.0)}, "T", "x")
+
+
+def test_limits_without_a_bound_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "transfer"\nfigure = "transfer.error_pct"\n')
+    with pytest.raises(records.RecordError):
+        records.read_bounds(path)
+    path.write_text('[[spec]]\nname = "transfer"\nmax = 3\nmin = 0\n')
+    with pytest.raises(records.RecordError):
+        records.read_bounds(path)
+    path.write_text('[[spec]]\nname = "transfer"\nmax = 3\n[[spec]]\nname = "output_stability"\nmin = 45\n'
+                    '[[spec]]\nname = "transfer_gain"\nstretch = true\n')
+    assert records.read_bounds(path) == {"transfer": ("max", 3.0), "output_stability": ("min", 45.0)}

@@ -36,7 +36,7 @@ XD10 ib_sum ib_sum s10 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd
 V11 vdd s11 0
 XD11 ib_iv ib_iv s11 vdd sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e13
 
 .control
 * the corner supply first, then both ends of the range

@@ -1,7 +1,7 @@
 * channel: rectified mean of a sine against the static transfer
 .include circuits/channel.spice
 .include circuits/sum_mirror.spice
-.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e13
 
 Vdd vdd 0 {vdd}
 Vcm cm 0 1.5

@@ -19,7 +19,7 @@ Xwire q 0 cparasitic c=20f
 XPload qb q vdd vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNload qb q 0 0 sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e13
 
 .control
 save v(inp) v(inn) v(q) v(half)

@@ -1,6 +1,6 @@
 * gm: transfer, offset, common-mode error and output resistance
 .include circuits/gm.spice
-.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e13
 
 Vdd vdd 0 {vdd}
 Vcm cm 0 1.5

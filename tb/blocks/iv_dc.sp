@@ -18,7 +18,7 @@ Xrf 0 vout isum iv_feedback
 Xload vout 0 cap_cmim w=25.8u l=25.8u
 Isum isum 0 0
 
-.options method=gear reltol=5e-5 abstol=1e-14 chgtol=1e-17 trtol=1 rshunt=1e13
+.options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e13
 
 .control
 * The sweep runs to 200 nA so that vout reaches 480 mV with the lowest Rf, about 3 MOhm with
