@@ -95,7 +95,11 @@ records: setup cost
 BEFORE ?= build/signoff/before
 compare: setup
 	$(PYTHON) -m energy.records compare $(BEFORE) $(RUN) doc/results/tolerances.rst \
-		--title "Figures with the tighter and the present transient tolerances"
+		--title "Figures with the tighter and the present transient tolerances" \
+		--about "Both are whole runs of signoff/energy.toml on the schematic with the same benches. \
+Before: reltol = 5e-5, abstol = 1e-14 and chgtol = 1e-17 in every bench. After: reltol = 1e-4, \
+abstol = 1e-14 and chgtol = 1e-16. trtol = 1 in both. The margin is the distance from the \
+figure before to its bound in the specification."
 
 # simulation cost of every run of a whole sign-off run folder
 cost: setup

@@ -109,8 +109,12 @@ Timestep too small at comparator decisions
    ×0.98 and ×1.02 and the stop time at +0.01 %, with 30 % fewer time points (7,122 against
    10,194) and the output within 0.03 mV of the tighter run. reltol alone saved 15 %, chgtol
    alone 17 % and abstol = 1e-13 alone 6 %. reltol = 1e-4, abstol = 1e-14 and chgtol = 1e-16
-   are kept in every transient bench, and the former stop cases were rerun with them
-   (doc/results/robustness.rst).
+   are kept in every transient bench. The former stop cases were rerun with them, each also with
+   the maximum step at ×0.98 and ×1.02 and the stop time at +0.01 %, and every run ended
+   (doc/results/robustness.rst). A whole run of signoff/energy.toml with the tighter tolerances
+   and the same benches moved no figure by more than a tenth of its margin against the CI run
+   (doc/results/tolerances.rst); the largest shares were model_agreement at about 0.0008 points
+   against 0.099 and transfer at fast_hot at 0.002 points against 0.105.
 
 Start of the tones with the comparators at balance
    On the lean unit the tones bench stopped with "Timestep too small" at 2.49993 ms at tt and
@@ -430,11 +434,15 @@ Operating point of the lean channel
    the bench at their solved values does converge at once, but such a list holds for one input,
    corner and sample only, so it is not used.
 
-   The benches start where they can with q high: the quiet channels of the asymmetry and start-up
-   benches sit 2 mV above the common mode, and the comparator offset sweep starts at +15 mV and
-   falls first. A mismatch sample of the asymmetry bench still falls back when channel a's own
-   offset sets its q low at the start, since channel a starts exactly at the common mode. Those
-   runs ran to the end, and their start-up is outside every measured window. Not fixed.
+   The benches therefore start with every q high. The comparator offset sweep starts at +15 mV
+   and falls first, which took the cmp_offset samples from 29 of 30 fallbacks to none (same
+   offsets within 0.003 mV). In the asymmetry bench, with b and c 2 mV above the common mode and
+   channel a starting at the common mode, 4 of the 10 samples still fell back: in two channel
+   a's own offset set q_a low, and in two channel c's offset exceeded the 2 mV (operating points
+   of those four samples with the inputs held). Every input of that bench now starts 20 mV
+   higher and drops to its signal at 50 to 60 µs, inside the settling period, and all four
+   converged by gmin stepping. The circuit's own continuation through a decision is not fixed,
+   so a bench that starts a comparator below its threshold must start it high in the same way.
 
 Slow runs at slow_cold
    At slow_cold every time point cost about four times as much as at tt (113 against 27 ms in
