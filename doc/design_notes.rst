@@ -111,10 +111,10 @@ Timestep too small at comparator decisions
    alone 17 % and abstol = 1e-13 alone 6 %. reltol = 1e-4, abstol = 1e-14 and chgtol = 1e-16
    are kept in every transient bench. The former stop cases were rerun with them, each also with
    the maximum step at ×0.98 and ×1.02 and the stop time at +0.01 %, and every run ended
-   (doc/results/robustness.rst). A whole run of signoff/energy.toml with the tighter tolerances
-   and the same benches moved no figure by more than a tenth of its margin against the CI run
-   (doc/results/tolerances.rst); the largest shares were model_agreement at about 0.0008 points
-   against 0.099 and transfer at fast_hot at 0.002 points against 0.105.
+   (doc/results/robustness.rst). Two whole runs of signoff/energy.toml with the benches of commit
+   5d969a4, one with each set of tolerances, differ by less than a tenth of each figure's margin
+   (doc/results/tolerances.rst). The largest shares of that tenth were model_dynamic_range at tt
+   (0.008 dB against 0.090 dB) and transfer at fast_hot (0.0017 points against 0.105).
 
 Start of the tones with the comparators at balance
    On the lean unit the tones bench stopped with "Timestep too small" at 2.49993 ms at tt and
@@ -142,7 +142,8 @@ Quiet comparators at the chop edges
 
    The pulses also moved the figure. Each one swaps a quiet channel's rectifier for a few µs,
    and the nominal asymmetry at tt was 0.061 % with the pulses against 0.0030 % without them
-   (whole-unit asymmetry runs at tt with the same tolerances, b and c at 1.5 V and at 1.502 V). Both are far inside the 1.5 % limit, and a
+   (the lean unit's first CI run with b and c at 1.5 V, and a whole run of the benches of commit
+   5d969a4 with b and c at 1.502 V, both with reltol = 5e-5 and chgtol = 1e-17). Both are far inside the 1.5 % limit, and a
    part whose comparator offset is within the chopper's kick of about 0.8 mV will show the
    larger one.
 

@@ -242,15 +242,18 @@ until the cause of its stop was found.
        a weak source (L2); the tones are switched on by a PWL gate, whose breakpoint keeps a step
        from straddling their start while all three comparators sit at balance (with u() the
        tones bench of the lean unit stopped at 2.49993 ms at tt and 2.49914 ms at slow_cold).
-     - CI run of commit 2bcf53a: every run ended, the five former stop cases among them (function 0.163 %, transfer 0.95 % and comparator_delay 0.99 µs at slow_cold, asymmetry seed 10 0.179 %, cmp_offset seed 14 −1.60 mV). The same five decks with the maximum step at ×0.98 and ×1.02 and the stop time at +0.01 % (make robustness): doc/results/robustness.rst.
+     - CI run of commit 764fe0e (reltol = 1e-4, chgtol = 1e-16, trtol = 1): every run ended, the five former stop cases among them (function 0.163 %, transfer 0.95 % and comparator_delay 0.99 µs at slow_cold, asymmetry seed 10 0.172 %, cmp_offset seed 14 −1.60 mV). The same five decks with the maximum step at ×0.98 and ×1.02 and the stop time at +0.01 % (make robustness): 20 of 20 ran to the end, doc/results/robustness.rst. With chgtol = 1e-15 a 1.5 ms asymmetry deck stopped at channel a's decision (design notes, Timestep too small at comparator decisions).
    * - R10
      - Simulation cost against CI's 120-minute limit: 380 CPU minutes, 932 MOS instances, an
        operating point that falls back to a transient, about 165 points a chop edge.
      - blocks the extracted channel in the unit, and every landing on a 2-core machine
-     - Partly fixed. The comparator's rows run on the channel alone; the unit has 527 MOS
-       instances (932 before); no series chain is deeper than four units. Looser tolerances were
-       measured and not kept (design notes, Timestep too small at comparator decisions).
-     - CI run of commit 2bcf53a on a clean clone: 56 min of wall time and 357 CPU minutes, against the 240-minute aim, so still open and listed (pending row ci_cost). Per-bench cost before and after in doc/results/cost.rst. The operating point still falls back in most mismatch samples (pending row operating_point).
+     - Fixed. The comparator's rows run on the channel alone; the unit has 527 MOS instances (932
+       before); no series chain is deeper than four units; the quiet channels of the asymmetry and
+       start-up benches sit 2 mV above the common mode (R13); reltol = 1e-4 and chgtol = 1e-16
+       replace 5e-5 and 1e-17, shown as robust on the stop cases and within a tenth of every
+       figure's margin; every bench starts with its comparators' q high, so every operating
+       point converges (design notes, Operating point of the lean channel).
+     - CI run of commit 764fe0e on a clean clone: 27 min of wall time and 187 CPU minutes, against the 240-minute aim (357 CPU minutes in the lean unit's first CI run), with no "stepping failed" line in any log. Per-bench cost in three states in doc/results/cost.rst; tolerance comparison in doc/results/tolerances.rst.
    * - R11
      - The extracted channel's comparator delay had 4 % of margin at fast_hot (4.80 µs), set by
        the level shift's 40 nA load on zr.
@@ -271,17 +274,20 @@ until the cause of its stop was found.
      - Quiet comparators at an exactly balanced input are kicked across at every chop edge, and the
        nominal asymmetry runs take twice the points of a mismatch sample.
      - cost, and quiet-input power and pedestal
-     - Still open for cost, and wrong in part. In the whole unit at tt (1.5 ms, channel a at 150
+     - Fixed in the benches, and wrong in part. In the whole unit at tt (1.5 ms, channel a at 150
        mV, b and c at the common mode) q_b and q_c pulse for 1.3 to 4 µs after every chop edge:
        26 edges with the first comparator and 52 with the lean one, which took the run from 21,176
        to 40,727 time points. A matched long NMOS held on in front of each comparator input, the
        comparator sensing the chopper's isolated nodes, and a vcm MIM of four times the area each
        left the pulses at nearly the same times (design notes, Quiet comparators at the chop
        edges), so the pins' kick is not what decides them: an exactly balanced decision circuit
-       is decided by any disturbance. The channel alone with its input at the
-       common mode does not pulse at all in 1 ms. In silicon, and in every mismatch sample, the
-       comparator's own offset holds it on one side: the 10 asymmetry samples of the CI run took 37,703 to 54,602 time points against 126,754 to 159,102 for the three nominal runs.
-     - Cost table of the CI run (doc/results/ci_cost.rst): asymmetry 154,802 points at tt against about 38,000 for a sample, and tones 191,933 points. Listed under ci_cost.
+       is decided by any disturbance. The channel alone with its input at the common mode does
+       not pulse at all in 1 ms. A part whose comparator offset exceeds the kick of about 0.8 mV
+       sits on one side, so the asymmetry and start-up benches now hold b and c 2 mV above the
+       common mode. The pulses had also set the nominal asymmetry: 0.061 % at tt with them,
+       0.003 % without. A part whose offset is within the kick pulses as the nominal runs did;
+       its asymmetry stays far inside the limit.
+     - CI run of commit 764fe0e (doc/results/ci_cost.rst): the nominal asymmetry runs take 25,859 to 26,693 points and the 10 samples 26,319 to 27,005, against 126,754 to 159,102 and 37,703 to 54,602 in the lean unit's first CI run. tones keeps its quiet channels at the common mode in its steps and quiet interval (128,254 points at tt).
 
 Review of the lean comparator plan
 ----------------------------------
@@ -339,4 +345,4 @@ small simulations of single devices and sub-circuits of the kit.
      - No .nodeset is used. Benches that start at balance leave the decision circuit at its neutral
        point, with the level shift held by its 2:1 pair; the delay and start-up benches start
        decided.
-     - CI run of commit 2bcf53a: every corner run converged; most mismatch samples still fall back to a transient operating point (pending row operating_point). buffer_startup 0.66, 1.53 and 0.13 µs; comparator_delay met at every corner.
+     - CI run of commit 764fe0e: every operating point converged by gmin stepping, corners and mismatch samples, after the benches were made to start with every q high. buffer_startup 0.66, 1.53 and 0.13 µs; comparator_delay met at every corner.

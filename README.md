@@ -46,64 +46,63 @@ means are not smoothed. Figures taken at DC are averaged over whole chop periods
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty HOME, at commit 2bcf53a.
+The figures below come from one `.ci/run` on a clean clone with an empty HOME, at commit 764fe0e.
 It ran `signoff run` on both configurations with ngspice 45 and the kit's sg13_hv models: the
 whole unit on its schematic, the comparator's rows on the channel alone with its bias bank, one
 summing input and the chop clocks (schematic), and the drawn channel alone extracted. The corners
 are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, resistors and capacitors wcs) and fast_hot
-(ff, 3.6 V, 85 °C, bcs). Every run finished, and no run stopped with "Timestep too small".
-The job took 56 min of wall time and 357 CPU minutes on this machine's 8 cores, against an aim
-of 240 CPU minutes (pending row ci_cost). `signoff/channel.toml` ended SIGNOFF PASS. Every row
-of `signoff/energy.toml` was met and every planted fault caught, but that run ended SIGNOFF FAIL
-because its pending list still named the rows that the design now meets, which signoff refuses.
-A second `.ci/run` on a clean clone of commit 6497d7f, whose only change is the pending list,
-exited 0 with SIGNOFF PASS on both configurations and the same figures, in 68 min of wall time and
-388 CPU minutes while the stop-case reruns shared the machine. The tables `doc/results/ci_*.rst`
-(`make records`) and the datasheet `doc/datasheet.rst` (`make datasheet`) are generated from that
-second run, and the cost table `doc/results/ci_cost.rst` from the first. SIGNOFF OPEN is not a
-sign-off: only SIGNOFF PASS is.
+(ff, 3.6 V, 85 °C, bcs). The job exited 0, both configurations ended SIGNOFF PASS, every planted
+fault was caught, every run finished, and every operating point converged by gmin stepping,
+with no "stepping failed" line in any log. It took 27 min of wall time and 187 CPU minutes on this machine's 8
+cores (user and system time of the whole job), within the aim of 240 CPU minutes, so on a 2-core
+machine it would take about 94 minutes, inside CI's 120. The tables `doc/results/ci_*.rst` (`make records`) and the
+datasheet `doc/datasheet.rst` (`make datasheet`) are generated from this run. SIGNOFF OPEN would
+not be a sign-off: only SIGNOFF PASS is.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | Netlist, run | Status |
 |---|---|---|---|---|---|---|
 | function_typical, function (tones) | ≤ 2 % | 0.130 % | 0.163 % | 0.014 % | schematic unit, CI run | met |
 | power, larger of tones and quiet (tones) | ≤ 15 µW at tt | 12.47 µW (quiet) | 10.30 µW | 14.69 µW | schematic unit, CI run | met |
 | transfer (transfer) | ≤ 3 % | 1.05 %, gain 1.041 V/V | 0.95 %, 1.093 V/V | 1.95 %, 0.966 V/V | schematic unit, CI run | met |
-| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | 0.061 % | 0.059 % | 0.010 % | schematic unit, CI run | met; asymmetry_typical (≤ 0.3 %) met |
-| asymmetry_mismatch, 10 seeds at tt | ≤ 1.5 % each | 0.034 to 0.668 %, mean 0.272 % | | | schematic unit, CI run | met |
+| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | 0.0030 % | 0.0100 % | 0.0002 % | schematic unit, CI run | met; asymmetry_typical (≤ 0.3 %) met |
+| asymmetry_mismatch, 10 seeds at tt | ≤ 1.5 % each | 0.013 to 0.647 %, mean 0.221 % | | | schematic unit, CI run | met |
 | comparator_delay (delay) | ≤ 5 µs | 1.12 µs | 0.99 µs | 1.23 µs | schematic channel alone, CI run | met |
 | comparator_delay, drawn channel (channel.toml) | ≤ 5 µs | 2.99 µs | 2.66 µs | 3.27 µs | extracted channel alone, CI run | met, SIGNOFF PASS |
 | comparator_offset_sigma, 30 seeds at tt (cmp_offset) | ≤ 2 mV | 1.54 mV (−2.76 to +3.94 mV) | | | schematic channel alone, CI run | met |
-| unit_offset (dc_offset) | ≤ 1 mV | 0.00027 mV | 0.00049 mV | 0.00014 mV | schematic unit, CI run | met |
+| unit_offset (dc_offset) | ≤ 1 mV | 0.00028 mV | 0.00048 mV | 0.00014 mV | schematic unit, CI run | met |
 | output_stability (stability) | ≥ 45° | 63.0° | 71.2° | 57.0° | schematic, CI run | met |
-| buffer_startup (startup) | ≤ 100 µs | 0.66 µs | 1.53 µs | 0.13 µs | schematic unit, CI run | met |
-| model_agreement (model) | ≤ 1 % | 0.012 % | 0.003 % | 0.008 % | model against the schematic unit, CI run | met |
+| buffer_startup (startup) | ≤ 100 µs | 0.66 µs | 1.53 µs | 0.14 µs | schematic unit, CI run | met |
+| model_agreement (model) | ≤ 1 % | 0.012 % | 0.004 % | 0.009 % | model against the schematic unit, CI run | met |
 | model_dynamic_range (model, stretch) | ≥ 40 dB | 39.1 dB | 38.7 dB | 37.1 dB | model, CI run | printed, unmet (gates nothing) |
 
-The planted faults were caught in both runs: `tests/faults/unequal_beta.patch` (a second unit
-in series with one cross-coupled decision device) by comparator_delay,
-`tests/faults/miller_cap_on_x.patch` (the IV converter's Miller capacitor on the first stage's
-output) by output_stability, and the layout fault `tests/faults/cross_gate_on_drain_track.patch`
-by the channel's LVS.
+The planted faults were caught: `tests/faults/unequal_beta.patch` (a second unit in series with
+one cross-coupled decision device) by comparator_delay, `tests/faults/miller_cap_on_x.patch` (the
+IV converter's Miller capacitor on the first stage's output) by output_stability, and the layout
+fault `tests/faults/cross_gate_on_drain_track.patch` by the channel's LVS.
 
-The former stop cases (tones, transfer and delay at slow_cold, asymmetry seed 10 and cmp_offset
-seed 14) ran to the end in the CI run, and again with the maximum time step at ×0.98 and ×1.02
-and the stop time at +0.01 % (`make robustness`, `doc/results/robustness.rst`). All 20 runs ran to the end, and
-no figure moved by more than a few parts in 10⁴ of its own value (tones at slow_cold 0.1633 %
-±0.00004, transfer 0.9511 % ±0.0001, delay 0.9863 µs ±0.00002 µs, asymmetry seed 10 0.1787 %
-±0.00001, cmp_offset seed 14 −1.600 mV unchanged). With trtol = 10 all five had stopped in the
-CI runs of commits a2240f2 and 4fe4043, so there is no earlier figure to compare with.
+In the asymmetry and start-up benches the quiet channels b and c sit 2 mV above the common mode.
+Exactly at the common mode their comparators were kicked across at every chop edge, which
+tripled the time points and made the earlier nominal asymmetry of 0.061 % at tt; off balance it
+is 0.003 % (design notes, Quiet comparators at the chop edges). The transient tolerances are
+reltol = 1e-4, abstol = 1e-14, chgtol = 1e-16 and trtol = 1. Two whole runs of the benches of
+commit 5d969a4, one with the tighter reltol = 5e-5 and chgtol = 1e-17 and one with the present
+tolerances (that commit's CI run), differ by less than a tenth of each figure's margin
+(`doc/results/tolerances.rst`); that commit differs from this one only in the start of the
+asymmetry bench. The runs that once stopped at comparator decisions (tones,
+transfer and delay at slow_cold, asymmetry seed 10 and cmp_offset seed 14) ran to the end in this
+run and again with the maximum time step at ×0.98 and ×1.02 and the stop time at +0.01 %
+(`make robustness`, `doc/results/robustness.rst`, 20 of 20 runs). No figure moved by more than
+2 parts in 10⁴ of its own value. The variants of the four cases whose decks are the same, byte for
+byte, in the CI runs of commits 5d969a4 and 764fe0e were simulated once, from the former; the
+asymmetry case was simulated from this run.
 
-At an exactly balanced input the unit draws 3.69 µA at tt (startup bench, b and c at the common
-mode), up from 2.89 µA, mostly for the leaner comparator's faster level shift. In the 21 corner
-runs the operating point converged by gmin stepping. In 7 of the 10 asymmetry samples and 29 of
-the 30 cmp_offset samples gmin and source stepping failed and ngspice fell back to a transient
-operating point (pending row operating_point). The cost of every bench before and after the
-change is in `doc/results/cost.rst`, and every run's cost in `doc/results/ci_cost.rst`. The
-longer mismatch records and the corner crossings are in `doc/results/mismatch.rst`. The
-30-seed dc_offset record there was rerun on this design (pedestal sigma 3.9 mV, 25 of 30 seeds
+The cost of every bench, before the unit was made leaner, in the first CI run of the lean unit
+and in this run, is in `doc/results/cost.rst`, and every run's cost in `doc/results/ci_cost.rst`.
+The longer mismatch records and the corner crossings are in `doc/results/mismatch.rst`: the
+30-seed dc_offset record was run on this design's circuits (pedestal sigma 3.9 mV, 25 of 30 seeds
 outside the ±1 mV aim, unit offset within 0.0006 mV), the asymmetry and transfer records are of
-the earlier design, and the crossings were rerun on this one: every block works at every crossing except the summing mirror's residue at ff, 3.6 V,
-85 °C with wcs passives (−52.9 pA against its own 40 pA bound).
+the earlier design, and in the crossings every block works except the summing mirror's residue
+at ff, 3.6 V, 85 °C with wcs passives (−52.9 pA against its own 40 pA bound).
 
 ## Using it
 
@@ -112,7 +111,7 @@ SG13G2 kit under `PDK_ROOT` and `signoff`:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: installs the Python packages, draws the channel, then runs the three-tone bench of the whole unit at the typical corner, printing a line a minute while ngspice runs and the figures at the end (38 minutes at tt in the CI run, where it shared the machine with seven other runs) |
+| `make sim` | the main job: installs the Python packages, draws the channel, then runs the three-tone bench of the whole unit at the typical corner, printing a line a minute while ngspice runs and the figures at the end (24 minutes at tt in the CI run, 1,413 CPU s, where it shared the machine with seven other runs) |
 | `make test` | installs the Python packages and runs the tests of the measurement code |
 
 Other targets:
@@ -125,6 +124,7 @@ Other targets:
 | `make layout`, `make layout-png` | the channel's GDS in `build/layout/`, and its picture |
 | `make records RUN=<run folder>` | the tables `doc/results/ci_*.rst` of every run of a whole `signoff run signoff/energy.toml`, stopped runs included, and its cost table |
 | `make cost RUN=<run folder>` | the cost table alone, `doc/results/ci_cost.rst` |
+| `make compare BEFORE=<run folder> RUN=<run folder>` | every figure of two whole runs against a tenth of its margin, `doc/results/tolerances.rst` |
 | `make robustness RUN=<run folder>` | the runs that once stopped at comparator decisions, again with the maximum time step at ×0.98 and ×1.02 and the stop time at +0.01 %, `doc/results/robustness.rst` |
 | `make datasheet RUN=<run folder>` | `doc/datasheet.rst` and its plots from the same run folder and the records |
 | `make crossings` | each block's shortest bench at the corner crossings, `doc/results/crossings.rst` |
@@ -176,7 +176,8 @@ and `signoff/channel.toml` (the drawn channel alone, kind analog), which include
 | `doc/datasheet.rst` | the datasheet, generated from the CI run above |
 | `doc/results/ci_*.rst` | every run of the CI run, corners and mismatch samples (`make records`) |
 | `doc/results/ci_cost.rst` | CPU seconds, time points and MOS instances of every run of the CI run (`make cost`) |
-| `doc/results/cost.rst` | the cost of each bench before and after the unit was made leaner |
+| `doc/results/cost.rst` | the cost of each bench before the unit was made leaner, in the lean unit's first CI run and in the CI run above |
+| `doc/results/tolerances.rst` | every figure of two whole runs with the tighter and the present transient tolerances (`make compare`) |
 | `doc/results/robustness.rst` | the former stop cases with the time step and the stop time moved |
 | `doc/results/mismatch.rst` | the longer mismatch runs and the corner crossings, with the design each was made on |
 | `doc/sizing/comparator.rst` | the comparator's sizing from gm/ID to W and L, and its offset budget |
