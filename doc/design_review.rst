@@ -268,8 +268,7 @@ until the cause of its stop was found.
      - transfer at small inputs in production
      - Still open. It is the next step of the design, together with the extracted channel in the
        unit; the aims of ±1 mV and ±3 % gate nothing.
-     - Not rerun on the present design; the 30-seed record of the earlier design is in
-       doc/results/mismatch.rst.
+     - make mismatch-offset (30 seeds, doc/results/mismatch_offset.rst) on the lean unit's circuits, which are this design's: pedestal −6.2 to +8.8 mV, sigma 3.9 mV, 25 of 30 seeds outside ±1 mV, so the aim is still missed. The 10 mV point's spread was not rerun on this design (doc/results/mismatch.rst).
    * - R13
      - Quiet comparators at an exactly balanced input are kicked across at every chop edge, and the
        nominal asymmetry runs take twice the points of a mismatch sample.
