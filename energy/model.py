@@ -10,7 +10,9 @@ from energy.measure import MeasurementError, crossings, window_mean
 CARRIER = 875.0
 CHOP = 4096.0
 CHANNELS = ("a", "b", "c")
-REST = 10e-9
+# each summing input at rest carries only its own bias
+REST = 0.0
+BIAS = 10e-9
 FIT_AMPLITUDES = (0.01, 0.02, 0.05, 0.10, 0.15)
 RANGE = (1e-4, 0.3)
 ERROR_LIMIT = 0.10
@@ -79,25 +81,35 @@ class Transconductor:
 
 @dataclass
 class Rectifier:
-    """Pass switches and flip mirror: the selected output plus the flipped unselected one."""
+    """Pass switches, flip mirror and swapped sinks: the selected output plus the flipped unselected
+    one, less the sink that takes F's standing current back out of iout.
+
+    standing is the sink on F and sink the one on iout, each averaged over the chop phases. Below
+    -sink the summing input's own bias, a copy of the same 10 nA, runs out.
+    """
     flip_ratio: float
     standing: float
+    sink: float
 
     def current(self, outa, outb, high):
         selected, unselected = (outb, outa) if high else (outa, outb)
         flipped = self.flip_ratio * np.maximum(self.standing - unselected, 0.0)
-        return np.maximum(selected + flipped, 0.0)
+        return np.maximum(selected + flipped, 0.0) - self.sink
 
 
 @dataclass
 class SummingMirror:
-    """2:1 mirrors into isum, less the pedestal source: isum = sum(r I + c I^2) - I_ped."""
+    """2:1 mirrors into isum: isum = sum(r I + c I^2) + residue.
+
+    I is the current into each input beyond the input's own bias. The residue is isum with every
+    input at rest, what the pedestal source leaves of the mirrored biases.
+    """
     ratios: tuple
     curvatures: tuple
-    pedestal_source: float
+    residue: float
 
     def isum(self, currents):
-        total = -self.pedestal_source
+        total = self.residue
         for ratio, curvature, current in zip(self.ratios, self.curvatures, currents):
             total = total + ratio * current + curvature * current ** 2
         return total
@@ -349,8 +361,9 @@ def mismatch_spreads(unit, sigmas, amplitude=0.15, frequency=CARRIER):
     the output offset at zero input, from mismatch sigmas.
 
     sigmas: gm_error_mv (transconductor input-referred error, standing currents included),
-    cmp_offset_mv, iv_offset_mv (at the output), standing_pct (flip input standing current)
-    and pedestal_pct (pedestal source). The offset of the +-20 mV steps is chopped away over
+    cmp_offset_mv, iv_offset_mv (at the output), standing_pct (the flip mirror's copy of F's
+    standing current, which the swapped sinks do not cancel) and pedestal_pct (pedestal source,
+    against the summing inputs' own bias). The offset of the +-20 mV steps is chopped away over
     whole chop periods, so it has no first-order term here.
     """
     needed = ("gm_error_mv", "cmp_offset_mv", "iv_offset_mv", "standing_pct", "pedestal_pct")
@@ -373,7 +386,7 @@ def mismatch_spreads(unit, sigmas, amplitude=0.15, frequency=CARRIER):
     # OTA offset, flip standing currents and the pedestal source
     flipped = [m * r.flip_ratio * r.standing for m, r in zip(unit.mirror.ratios, unit.rectifiers)]
     standing = unit.iv.rt * math.sqrt(sum(f ** 2 for f in flipped)) * sigmas["standing_pct"] / 100
-    source = unit.iv.rt * unit.mirror.pedestal_source * sigmas["pedestal_pct"] / 100
+    source = unit.iv.rt * sum(unit.mirror.ratios) * BIAS * sigmas["pedestal_pct"] / 100
     offset = math.sqrt((sigmas["iv_offset_mv"] * 1e-3) ** 2 + standing ** 2 + source ** 2)
     return {
         "asymmetry_sigma_pct": 100 * math.hypot(gm_term, cmp_term),
@@ -398,29 +411,35 @@ def transconductor_from_chain(high, low, channel):
 
 
 def rectifier_from_chain(high, low, channel, window=0.01):
-    """Flip ratio and standing current by a line through the selected-output balance:
-    iout - selected = k I_stand - k unselected, over both steering states where the selected
-    side carries the signal (and up to window into the other sign)."""
-    xs, ys = [], []
+    """Flip ratio and sinks by a line through the selected-output balance:
+    iout - selected = k I_stand - I_sink - k unselected, over both steering states where the
+    selected side carries the signal (and up to window into the other sign). I_stand is the
+    recorded current of the sink on F (stand_K), and I_sink follows from the line."""
+    xs, ys, stands = [], [], []
     for records, sign, selected, unselected in ((high, 1, "ob", "oa"), (low, -1, "oa", "ob")):
         for record in records:
             keep = sign * record["vin"] >= -window
             xs.append(record[f"{unselected}_{channel}"][keep])
             ys.append(record[f"s_{channel}"][keep] - record[f"{selected}_{channel}"][keep])
-    x, y = np.concatenate(xs), np.concatenate(ys)
-    _finite(x, y)
+            stands.append(record[f"stand_{channel}"][keep])
+    x, y, stand = np.concatenate(xs), np.concatenate(ys), np.concatenate(stands)
+    _finite(x, y, stand)
     if x.size < 3 or np.ptp(x) <= 0:
         raise MeasurementError("rectifier records hold too few distinct points")
     slope, intercept = np.polyfit(x, y, 1)
     if slope >= 0:
         raise MeasurementError("flip ratio is not positive")
-    return Rectifier(-float(slope), float(intercept / -slope))
+    standing = float(np.mean(stand))
+    if standing <= 0:
+        raise MeasurementError("the sink on F carries no current")
+    return Rectifier(-float(slope), standing, -float(slope) * standing - float(intercept))
 
 
 def mirror_from_sweeps(sweeps, rest=REST):
-    """Summing mirror from one sweep per channel (current into its input, isum), the others held
-    at rest. The pedestal source is what the fitted mirrors give at rest less isum there."""
-    ratios, curvatures, sources = [], [], []
+    """Summing mirror from one sweep per channel (current into its input beyond its own bias,
+    isum), the others held at rest. The residue is isum at rest less what the fitted mirrors
+    give there."""
+    ratios, curvatures, residues = [], [], []
     for current, isum in sweeps:
         current, isum = np.asarray(current, dtype=float), np.asarray(isum, dtype=float)
         _finite(current, isum)
@@ -431,8 +450,8 @@ def mirror_from_sweeps(sweeps, rest=REST):
         curvatures.append(float(curvature))
     for current, isum in sweeps:
         at_rest = float(np.interp(rest, current, isum))
-        sources.append(sum(r * rest + c * rest ** 2 for r, c in zip(ratios, curvatures)) - at_rest)
-    return SummingMirror(tuple(ratios), tuple(curvatures), float(np.mean(sources)))
+        residues.append(at_rest - sum(r * rest + c * rest ** 2 for r, c in zip(ratios, curvatures)))
+    return SummingMirror(tuple(ratios), tuple(curvatures), float(np.mean(residues)))
 
 
 def transimpedance_from_sweep(current, output, frequency, magnitude):

@@ -21,7 +21,8 @@ UNIT_DECK = "unit_tran"
 # the channel's blocks, which the block decks instantiate one by one; with the channel drawn, the
 # sign-off netlist holds the channel extracted and flat, and these come from their schematics
 CHANNEL_BLOCKS = ("chopper", "gm", "comparator", "rectifier")
-PARALLEL = 3
+# two ngspice processes at a time, the machine is shared
+PARALLEL = 2
 FAILURE = re.compile(r"^Error|simulation\(s\) aborted|doAnalyses|Timestep too small|singular matrix",
                      re.M | re.I)
 
@@ -104,7 +105,7 @@ def run_all(folder, names):
 
 
 CHAIN_NAMES = ["vin"] + [f"{part}_{name}" for name in model.CHANNELS for part in ("oa", "ob", "s")] + \
-    ["isum", "vo", "fs_a"]
+    ["isum", "vo", "fs_a"] + [f"stand_{name}" for name in model.CHANNELS]
 SWAP_AMPLITUDES = (0.1, 0.01, 0.002, 0.0005)
 CHOP_LEVELS = ((0.1, True), (0.0, True), (0.0, False), (-0.1, False))
 CHOP_SEGMENT = 1.5 / model.CHOP
@@ -230,9 +231,10 @@ def figures(unit, measured):
         result[f"standing_error_{name}_na"] = gm.standing_error * 1e9
         result[f"flip_ratio_{name}"] = rectifier.flip_ratio
         result[f"flip_standing_{name}_na"] = rectifier.standing * 1e9
+        result[f"flip_sink_{name}_na"] = rectifier.sink * 1e9
         result[f"sum_ratio_{name}"] = ratio
     result.update({
-        "pedestal_source_na": unit.mirror.pedestal_source * 1e9,
+        "sum_residue_na": unit.mirror.residue * 1e9,
         "transimpedance_mohm": unit.iv.rt / 1e6,
         "iv_compression_100na_pct": unit.iv.compression(100e-9) * 100,
         "iv_offset_uv": unit.iv.offset * 1e6,

@@ -12,6 +12,7 @@ METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+METAL2_TEXT = (10, 25)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 PSD = (14, 0)
@@ -87,8 +88,8 @@ class Sheet:
     def via2(self, x, y):
         self.box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def finish(self, ports):
-        """Stack the rows, draw stubs, tracks, trunks and rings, and label the ports."""
+    def finish(self, ports, probes=()):
+        """Stack the rows, draw stubs, tracks, trunks and rings, and label the ports and probed nets."""
         y = 0.0
         for row in self.rows:
             y = row.draw(y + row.gap)
@@ -153,6 +154,14 @@ class Sheet:
             if net in ports:
                 self.box(METAL3_PIN, x - TRUNK_WIDTH / 2, high - 0.6, x + TRUNK_WIDTH / 2, high)
                 self.label(METAL3_PIN, x, high - 0.3, ports[net])
+
+        # internal nets that a bench probes keep their schematic path in the extraction
+        for net, text in probes:
+            row = next((row for row in self.rows if net in row.track_y), None)
+            if row is None:
+                raise ValueError(f"probed net {net} has no track")
+            x = min(pin["x"] for pin in row.pins if pin["net"] == net)
+            self.label(METAL2_TEXT, x, row.track_y[net], text)
 
     def substrate_ring(self, x1, y1, x2, y2):
         width = 0.78
@@ -534,28 +543,36 @@ def comparator(sheet, net, gap):
 
 
 def rectifier(sheet, net, gap):
-    """Pass switches with their drive, the flip mirror and the replica of the summing input."""
-    # the standing sink's units on both sides of the replica string (s r r s)
-    nmos = sheet.row(net, "vss rep vg f fd q qb outa outb iout stand_m", gap)
+    """Pass switches with their drive, the swapped standing sinks, the flip mirror and the replica."""
+    # the two sinks' units about the replica string (a b r r b a), then their swap switches
+    nmos = sheet.row(net, "vss rep vg f fd q qb outa outb iout sa sb c cb sa_m sb_m", gap)
     nmos.mos("n", 2, 1, "vg", "vg", "rep", "vss")
-    nmos.mos("n", 1, 10, "stand_m", "rep", "vss", "vss")
-    nmos.chain("n", 1, 10, "rep", "rep", "vss", 2, "vss")
-    nmos.mos("n", 1, 10, "f", "rep", "stand_m", "vss")
+    nmos.mos("n", 2, 10, "sa_m", "rep", "vss", "vss")
+    nmos.mos("n", 2, 10, "sb", "rep", "sb_m", "vss")
+    nmos.chain("n", 2, 10, "rep", "rep", "vss", 2, "vss")
+    nmos.mos("n", 2, 10, "sb_m", "rep", "vss", "vss")
+    nmos.mos("n", 2, 10, "sa", "rep", "sa_m", "vss")
     nmos.mos("n", 2, 1, "fd", "vg", "f", "vss")
+    nmos.mos("n", 0.5, 0.45, "f", "c", "sa", "vss")
+    nmos.mos("n", 0.5, 0.45, "iout", "cb", "sa", "vss")
+    nmos.mos("n", 0.5, 0.45, "f", "cb", "sb", "vss")
+    nmos.mos("n", 0.5, 0.45, "iout", "c", "sb", "vss")
     nmos.mos("n", 0.5, 0.45, "qb", "q", "vss", "vss")
     nmos.mos("n", 0.5, 0.45, "outb", "q", "iout", "vss")
     nmos.mos("n", 0.5, 0.45, "outa", "q", "f", "vss")
     nmos.mos("n", 0.5, 0.45, "outa", "qb", "iout", "vss")
     nmos.mos("n", 0.5, 0.45, "outb", "qb", "f", "vss")
 
-    # bias diode about the replica source (ib vg ib), then the flip mirror between dummies
-    pmos = sheet.row(net, "vdd ib vg fd iout q qb")
+    # bias diode about the replica source (ib vg ib), then the flip strings, in out out in, between dummies
+    pmos = sheet.row(net, "vdd ib vg fd iout q qb in_m out_m")
     for drain in ("ib", "vg", "ib"):
         pmos.mos("p", 5, 10, drain, "ib", "vdd", "vdd")
-    pmos.dummy("p", 4, 10, "vdd")
-    pmos.mos("p", 4, 10, "fd", "fd", "vdd", "vdd")
-    pmos.mos("p", 4, 10, "iout", "fd", "vdd", "vdd")
-    pmos.dummy("p", 4, 10, "vdd")
+    pmos.dummy("p", 8, 10, "vdd")
+    pmos.mos("p", 8, 10, "in_m", "fd", "vdd", "vdd")
+    pmos.mos("p", 8, 10, "out_m", "fd", "vdd", "vdd")
+    pmos.mos("p", 8, 10, "iout", "fd", "out_m", "vdd")
+    pmos.mos("p", 8, 10, "fd", "fd", "in_m", "vdd")
+    pmos.dummy("p", 8, 10, "vdd")
     pmos.mos("p", 0.5, 0.4, "qb", "q", "vdd", "vdd")
 
 
@@ -564,7 +581,7 @@ def local(prefix, ports):
     return lambda name: None if name is None else ports.get(name, f"{prefix}_{name}")
 
 
-def build(name, blocks, ports):
+def build(name, blocks, ports, probes=()):
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
@@ -574,7 +591,7 @@ def build(name, blocks, ports):
         block(sheet, local(prefix, block_ports), BLOCK_GAP if first else ROW_GAP + RING_MARGIN)
         if ring:
             sheet.ring(first, len(sheet.rows) - 1, "vss")
-    sheet.finish({net: net for net in ports})
+    sheet.finish({net: net for net in ports}, probes)
     os.makedirs(OUT, exist_ok=True)
     layout.write(os.path.join(OUT, f"{name}.gds"))
 
@@ -582,13 +599,18 @@ def build(name, blocks, ports):
 SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 
 build("rectifier",
-      [(rectifier, "rec", {**SUPPLIES, **{port: port for port in ("outa", "outb", "q", "ib", "iout")}}, False)],
-      ["vdd", "vss", "outa", "outb", "q", "ib", "iout"])
+      [(rectifier, "rec", {**SUPPLIES, **{port: port for port in ("outa", "outb", "q", "c", "cb", "ib", "iout")}},
+        False)],
+      ["vdd", "vss", "outa", "outb", "q", "c", "cb", "ib", "iout"])
 
+# The rectifier sits between the transconductor and the comparator, so the chop clock's trunks
+# never cross the comparator. Across it they coupled into zb, zs and shift, and the kicks at every
+# clock edge nearly doubled the time points of the unit's extracted benches.
 build("channel",
       [(transconductor, "gm", {**SUPPLIES, "ib": "ib_gm", "outa": "outa", "outb": "outb", "clk": "clk",
                                "clkb": "clkb", "in": "in", "vcm": "vcm"}, True),
-       (comparator, "cmp", {**SUPPLIES, "ib": "ib_cmp", "in": "in", "vcm": "vcm", "q": "q"}, True),
-       (rectifier, "rec", {**SUPPLIES, "ib": "ib_rec", "iout": "iout", "outa": "outa", "outb": "outb", "q": "q"},
-        False)],
-      ["vdd", "vss", "in", "vcm", "clk", "clkb", "ib_gm", "ib_cmp", "ib_rec", "iout", "q"])
+       (rectifier, "rec", {**SUPPLIES, "ib": "ib_rec", "iout": "iout", "outa": "outa", "outb": "outb", "q": "q",
+                          "c": "clk", "cb": "clkb"}, False),
+       (comparator, "cmp", {**SUPPLIES, "ib": "ib_cmp", "in": "in", "vcm": "vcm", "q": "q"}, True)],
+      ["vdd", "vss", "in", "vcm", "clk", "clkb", "ib_gm", "ib_cmp", "ib_rec", "iout", "q"],
+      [("rec_f", "xrec_f")])

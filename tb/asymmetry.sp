@@ -16,9 +16,9 @@ Bsb sb 0 v = 1.502 + v(lift)
 Bsc sc 0 v = 1.502 + v(lift)
 
 .control
-save v(vout) v(vcm) v(xdut.s_a) v(xdut.xch_a.xrec.f) v(xdut.q_a) v(vdd)
+save v(vout) v(vcm) v(xdut.s_a) v(xdut.xch_a.xrec_f) v(xdut.q_a) v(vdd)
 tran 1u 5.75m 0 1u
-wrdata asymmetry.dat v(vout) v(vcm) v(xdut.s_a) v(xdut.xch_a.xrec.f) v(xdut.q_a) v(vdd)
+wrdata asymmetry.dat v(vout) v(vcm) v(xdut.s_a) v(xdut.xch_a.xrec_f) v(xdut.q_a) v(vdd)
 rusage all
 .endc
 .end

@@ -1,7 +1,7 @@
 * channel under test with its bench surroundings in the unit
 * The biases come from the real bias bank, whose 100 nA reference has its 100 MOhm || 0.5 pF source.
 * iout flows into one summing-mirror input whose output is held at the output stage's common
-* mode, with the other two inputs idle at their 10 nA standing current.
+* mode, with the other two inputs idle at their own 10 nA bias.
 .include circuits/bias_bank.spice
 .include circuits/sum_mirror.spice
 Xdut vdd 0 in vcm clk clkb ib_gm ib_cmp ib_rec iout q channel
@@ -26,8 +26,6 @@ Rcm cm vcm 50k
 Xcvcm vcm 0 cap_cmim w=40u l=40u
 
 * summing input
-Isb vdd s_b 10n
-Isc vdd s_c 10n
 Xsum vdd 0 iout s_b s_c isum ib_sum sum_mirror
 Visum isum 0 1.5
 

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 * The loop is broken between the OTA output (ota) and the feedback and load side (vout).
 * Vprobe carries the voltage injection and Iprobe the current injection.
 
-* idle, 10 nA standing current per channel
+* idle, each summing input at its own 10 nA bias
 Vcm_idle vcm_src_idle 0 1.5
 Rcm_idle vcm_src_idle vcm_idle 50k
 Xcvcm_idle vcm_idle 0 cap_cmim w=20u l=20u
@@ -26,9 +26,6 @@ Vunused_idle_6 vdd u6_idle 0
 Vunused_idle_7 vdd u7_idle 0
 Vunused_idle_8 vdd u8_idle 0
 Vunused_idle_9 vdd u9_idle 0
-Isa_idle vdd s_a_idle 10n
-Isb_idle vdd s_b_idle 10n
-Isc_idle vdd s_c_idle 10n
 Xsum_idle vdd 0 s_a_idle s_b_idle s_c_idle isum_idle ib_sum_idle sum_mirror
 Xota_idle vdd 0 vcm_idle isum_idle ota_idle ib_iv_idle iv_ota
 Vprobe_idle vout_idle ota_idle dc 0 ac 1
@@ -58,9 +55,9 @@ Vunused_mid_6 vdd u6_mid 0
 Vunused_mid_7 vdd u7_mid 0
 Vunused_mid_8 vdd u8_mid 0
 Vunused_mid_9 vdd u9_mid 0
-Isa_mid vdd s_a_mid 35n
-Isb_mid vdd s_b_mid 35n
-Isc_mid vdd s_c_mid 35n
+Isa_mid vdd s_a_mid 25n
+Isb_mid vdd s_b_mid 25n
+Isc_mid vdd s_c_mid 25n
 Xsum_mid vdd 0 s_a_mid s_b_mid s_c_mid isum_mid ib_sum_mid sum_mirror
 Xota_mid vdd 0 vcm_mid isum_mid ota_mid ib_iv_mid iv_ota
 Vprobe_mid vout_mid ota_mid dc 0 ac 1

@@ -16,16 +16,16 @@ STANDING = 12e-9
 
 
 def linear_unit(r_eff=R_EFF, flip=1.0, ratios=(0.5, 0.5, 0.5), offset=0.0, delay=0.0, skew=0.0,
-                rise=0.0, fall=0.0, source=None, noise=None):
+                rise=0.0, fall=0.0, sink=None, residue=0.0, noise=None):
     """Ideal blocks: a linear transconductor, exact mirrors, a zero-delay comparator."""
     volts = np.linspace(-0.4, 0.4, 81)
     gm = model.Transconductor(volts, volts / r_eff, np.zeros_like(volts))
-    if source is None:
-        source = sum(ratio * flip * STANDING for ratio in ratios)
+    if sink is None:
+        sink = flip * STANDING
     return model.Unit(
         transconductors=[gm] * 3,
-        rectifiers=[model.Rectifier(flip, STANDING)] * 3,
-        mirror=model.SummingMirror(tuple(ratios), (0.0, 0.0, 0.0), source),
+        rectifiers=[model.Rectifier(flip, STANDING, sink)] * 3,
+        mirror=model.SummingMirror(tuple(ratios), (0.0, 0.0, 0.0), residue),
         iv=model.Transimpedance(np.linspace(-10e-9, 400e-9, 42), RT * np.linspace(-10e-9, 400e-9, 42), 50e3),
         comparator=model.Comparator(offset, delay, 55.0, 0.5, skew),
         chopper=model.Chopper({True: 0.0, False: 0.0}, {True: 0.0, False: 0.0}),
@@ -51,15 +51,17 @@ def test_transfer_of_ideal_blocks():
 def test_transfer_scales_with_each_ratio():
     half = linear_unit(r_eff=2 * R_EFF)
     assert model.transfer(half, 0.05) == pytest.approx(ideal_mean(0.05) / 2, rel=1e-4)
-    one_channel = linear_unit(ratios=(1.0, 0.5, 0.5), source=0.5 * STANDING * 4)
+    one_channel = linear_unit(ratios=(1.0, 0.5, 0.5))
     assert model.transfer(one_channel, 0.05) == pytest.approx(ideal_mean(0.05) * 4 / 3, rel=1e-4)
 
 
-def test_flip_ratio_and_pedestal_source():
-    unit = linear_unit(flip=0.9, source=3 * 0.5 * 0.9 * STANDING - 1e-9)
-    expected = RT * 0.5 * (2 + 2 * 0.9) / R_EFF * model.ideal_input(0.1) + RT * 1e-9
+def test_flip_ratio_sinks_and_residue():
+    # the sink on iout takes the full standing current, the flip copies only 0.9 of it
+    unit = linear_unit(flip=0.9, sink=STANDING, residue=1e-9)
+    quiet = 1e-9 + 3 * 0.5 * (0.9 - 1) * STANDING
+    expected = RT * 0.5 * (2 + 2 * 0.9) / R_EFF * model.ideal_input(0.1) + RT * quiet
     assert model.transfer(unit, 0.1) == pytest.approx(expected, rel=1e-4)
-    assert model.transfer(unit, 0.0) == pytest.approx(RT * 1e-9, rel=1e-6)
+    assert model.transfer(unit, 0.0) == pytest.approx(RT * quiet, rel=1e-6)
 
 
 def test_delay_loses_the_wrong_sign_interval():
@@ -113,7 +115,7 @@ def test_chopper_residual_terms():
 
 def test_dynamic_range_set_by_a_pedestal():
     pedestal = 1e-9
-    unit = linear_unit(source=3 * 0.5 * STANDING - pedestal)
+    unit = linear_unit(residue=pedestal)
     amin, amax, gain = model.dynamic_range(unit, points=241)
     # transfer = G0 x + P; find where the error against the fitted gain reaches 10 %
     g0 = RT * 0.5 * 4 / R_EFF
@@ -186,7 +188,7 @@ def test_transconductor_table_must_span_zero():
         model.Transconductor(np.array([-0.1, 0.2, 0.1]), np.ones(3), np.zeros(3))
 
 
-def chain_sweeps(flip=0.98, standing=12e-9, gains=(1.0, 1.0, 1.0)):
+def chain_sweeps(flip=0.98, standing=12e-9, sink=11.5e-9, gains=(1.0, 1.0, 1.0)):
     """Chain records of the two steering states, both chop phases alike."""
     v = np.linspace(-0.3, 0.3, 61)
     states = {}
@@ -197,20 +199,31 @@ def chain_sweeps(flip=0.98, standing=12e-9, gains=(1.0, 1.0, 1.0)):
             outa, outb = -2 * i, 2 * i
             selected, unselected = (outb, outa) if high else (outa, outb)
             record[f"oa_{name}"], record[f"ob_{name}"] = outa, outb
-            record[f"s_{name}"] = selected + flip * (standing - unselected)
+            record[f"s_{name}"] = selected + flip * (standing - unselected) - sink
+            record[f"stand_{name}"] = np.full(v.shape, standing)
         states[high] = [record, dict(record)]
     return states
 
 
-def test_flip_ratio_and_standing_from_the_chain():
+def test_flip_ratio_and_sinks_from_the_chain():
     states = chain_sweeps()
     rectifier = model.rectifier_from_chain(states[True], states[False], "b")
     assert rectifier.flip_ratio == pytest.approx(0.98, rel=1e-9)
     assert rectifier.standing == pytest.approx(12e-9, rel=1e-9)
-    assert rectifier.current(-1e-9, 1e-9, True) == pytest.approx(1e-9 + 0.98 * 13e-9)
-    assert rectifier.current(-1e-9, 1e-9, False) == pytest.approx(-1e-9 + 0.98 * 11e-9)
-    # a starved summing input carries nothing, whatever the sign of the balance
-    assert rectifier.current(-20e-9, 20e-9, False) == pytest.approx(0.0)
+    assert rectifier.sink == pytest.approx(11.5e-9, rel=1e-6)
+    assert rectifier.current(-1e-9, 1e-9, True) == pytest.approx(1e-9 + 0.98 * 13e-9 - 11.5e-9)
+    assert rectifier.current(-1e-9, 1e-9, False) == pytest.approx(-1e-9 + 0.98 * 11e-9 - 11.5e-9)
+    # a starved summing input keeps only its own bias, whatever the sign of the balance
+    assert rectifier.current(-20e-9, 20e-9, False) == pytest.approx(-11.5e-9)
+
+
+def test_chain_without_the_sink_on_f_fails():
+    states = chain_sweeps()
+    for records in states.values():
+        for record in records:
+            record["stand_b"] = np.zeros_like(record["vin"])
+    with pytest.raises(MeasurementError):
+        model.rectifier_from_chain(states[True], states[False], "b")
 
 
 def test_transconductor_from_the_chain_keeps_channel_order():
@@ -222,16 +235,17 @@ def test_transconductor_from_the_chain_keeps_channel_order():
 
 
 def test_mirror_ratios_in_both_orders():
-    current = np.linspace(0, 80e-9, 41)
+    current = np.linspace(-8e-9, 72e-9, 41)
+    residue = -30e-12
     for ratios in ((0.49, 0.5, 0.51), (0.51, 0.5, 0.49)):
         sweeps = []
         for k in range(3):
             others = sum(r * model.REST for j, r in enumerate(ratios) if j != k)
-            sweeps.append((current, ratios[k] * current + others - 15e-9))
+            sweeps.append((current, ratios[k] * current + others + residue))
         mirror = model.mirror_from_sweeps(sweeps)
         assert mirror.ratios == pytest.approx(ratios, rel=1e-6)
-        assert mirror.pedestal_source == pytest.approx(15e-9, rel=1e-6)
-        assert mirror.isum([model.REST] * 3) == pytest.approx(sum(ratios) * model.REST - 15e-9)
+        assert mirror.residue == pytest.approx(residue, abs=1e-15)
+        assert mirror.isum([model.REST] * 3) == pytest.approx(sum(ratios) * model.REST + residue, abs=1e-15)
 
 
 def test_mirror_sweep_that_misses_the_rest_current_fails():
@@ -358,6 +372,9 @@ def test_mismatch_spreads():
     assert two == pytest.approx(2 * one, rel=1e-9)
     cmp = model.mismatch_spreads(unit, dict(zero, cmp_offset_mv=1.5))["asymmetry_sigma_pct"]
     assert cmp == pytest.approx(100 * math.sqrt(3) * (1.5e-3 / 0.15) ** 2 / 2, rel=1e-9)
+    # the pedestal source against the three inputs' own bias through the 2:1 mirrors
+    source = model.mismatch_spreads(unit, dict(zero, pedestal_pct=1.0))["output_offset_sigma_mv"]
+    assert source == pytest.approx(1e3 * RT * 1.5 * model.BIAS * 0.01, rel=1e-9)
 
 
 def test_mismatch_spreads_need_every_sigma():

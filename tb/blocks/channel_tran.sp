@@ -14,11 +14,16 @@ Ibrec ibrec 0 20n
 Ibsum ibsum 0 20n
 Visum isum 0 1.5
 Vsense iout s_a 0
-Ib2 0 s_b 2n
-Ic 0 s_c 2n
 Xcvcm vcm 0 cap_cmim w=20u l=20u
 
-Xch vdd 0 in vcm ibgm ibcmp ibrec iout q channel
+* chop clock as the unit's, c low at the operating points
+Vtick tick 0 pulse(0 1 0 20n 20n 122.0503u 244.1406u)
+Bclk clk_src 0 v = v(vdd)*v(tick)
+Bclkb clkb_src 0 v = v(vdd)*(1 - v(tick))
+Rclk clk_src clk 2k
+Rclkb clkb_src clkb 2k
+
+Xch vdd 0 in vcm clk clkb ibgm ibcmp ibrec iout q channel
 Xsum vdd 0 s_a s_b s_c isum ibsum sum_mirror
 
 .control

@@ -15,12 +15,13 @@ Ibsum ibsum 0 20n
 Vq q 0 {vdd}
 Visum isum 0 1.5
 Vsense iout s_a 0
-* b and c at rest carry their own flip inputs' standing current
-Ib2 0 s_b 10n
-Ic 0 s_c 10n
+
+* chop phase held with c low, sb on f and sa on iout
+Vc c 0 0
+Vcb cb 0 {vdd}
 
 Xgm vdd 0 inp inn ibgm outa outb gm
-Xrec vdd 0 outa outb q ibrec iout rectifier
+Xrec vdd 0 outa outb q c cb ibrec iout rectifier
 Xsum vdd 0 s_a s_b s_c isum ibsum sum_mirror
 
 .control

@@ -4,10 +4,8 @@
 
 Vdd vdd 0 {vdd}
 Ib ib 0 20n
-* each input at rest carries its flip input's 10 nA standing current
-Ia 0 s_a 10n
-Ib2 0 s_b 10n
-Ic 0 s_c 10n
+* each input at rest carries only its own 10 nA bias
+Ia 0 s_a 0
 Visum isum 0 1.5
 
 Xsum vdd 0 s_a s_b s_c isum ib sum_mirror
@@ -19,8 +17,8 @@ let residue = -i(Visum)
 echo "residue_a = $&residue"
 echo "s_rest_v = $&v(s_a)"
 
-* ratio from 10 to 70 nA on one input
-dc Ia 10n 70n 1n
+* ratio from 10 to 70 nA on one input, its own bias included
+dc Ia 0 60n 1n
 let isink = -i(Visum)
 let ratio_small = (isink[8] - isink[0]) / 8n
 let ratio_large = (isink[60] - isink[52]) / 8n
@@ -30,7 +28,7 @@ echo "ratio_70n = $&ratio_large"
 echo "s_70n_v = $&s_top"
 
 * output compliance of the joined node
-alter Ia dc=70n
+alter Ia dc=60n
 dc Visum 1.2 1.8 10m
 let ro = 0.6 / (i(Visum)[0] - i(Visum)[60])
 echo "isum_ro_ohm = $&ro"

@@ -40,7 +40,7 @@ Xchop_a vdd 0 clk clkb in_a vcm gp_a gn_a oa_a ob_a outa_a outb_a chopper
 Xgm_a vdd 0 gp_a gn_a ib_gm_a oa_a ob_a gm
 Voa_a outa_a ra_a 0
 Vob_a outb_a rb_a 0
-Xrec_a vdd 0 ra_a rb_a q ib_rec_a iout_a rectifier
+Xrec_a vdd 0 ra_a rb_a q clk clkb ib_rec_a iout_a rectifier
 Vs_a iout_a s_a 0
 
 * channel b
@@ -48,7 +48,7 @@ Xchop_b vdd 0 clk clkb in_b vcm gp_b gn_b oa_b ob_b outa_b outb_b chopper
 Xgm_b vdd 0 gp_b gn_b ib_gm_b oa_b ob_b gm
 Voa_b outa_b ra_b 0
 Vob_b outb_b rb_b 0
-Xrec_b vdd 0 ra_b rb_b q ib_rec_b iout_b rectifier
+Xrec_b vdd 0 ra_b rb_b q clk clkb ib_rec_b iout_b rectifier
 Vs_b iout_b s_b 0
 
 * channel c
@@ -56,7 +56,7 @@ Xchop_c vdd 0 clk clkb in_c vcm gp_c gn_c oa_c ob_c outa_c outb_c chopper
 Xgm_c vdd 0 gp_c gn_c ib_gm_c oa_c ob_c gm
 Voa_c outa_c ra_c 0
 Vob_c outb_c rb_c 0
-Xrec_c vdd 0 ra_c rb_c q ib_rec_c iout_c rectifier
+Xrec_c vdd 0 ra_c rb_c q clk clkb ib_rec_c iout_c rectifier
 Vs_c iout_c s_c 0
 
 * summing mirror and IV converter
@@ -79,7 +79,12 @@ op
 noise v(vout,vcm) Vsig dec 10 1 10meg
 setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
-* each steering state in each chop phase
+
+* each steering state in each chop phase, with the current of the sink string that holds f,
+* sb with c low and sa with c high
+save all
+save @n.xrec_a.xmsa2.nsg13_hv_nmos[ids] @n.xrec_b.xmsa2.nsg13_hv_nmos[ids] @n.xrec_c.xmsa2.nsg13_hv_nmos[ids]
+save @n.xrec_a.xmsb2.nsg13_hv_nmos[ids] @n.xrec_b.xmsb2.nsg13_hv_nmos[ids] @n.xrec_c.xmsb2.nsg13_hv_nmos[ids]
 alter vq dc=@VDD@
 alter vc dc=0
 alter vcb dc=@VDD@
@@ -87,7 +92,10 @@ dc Vsig 1.2 1.8 0.01
 let vin = v(sig) - v(vcm)
 let vo = v(vout) - v(vcm)
 let fs_a = v(xrec_a.f) - v(s_a)
-wrdata chain_qhigh_c0.dat vin i(voa_a) i(vob_a) i(vs_a) i(voa_b) i(vob_b) i(vs_b) i(voa_c) i(vob_c) i(vs_c) i(visum) vo fs_a
+let stand_a = @n.xrec_a.xmsb2.nsg13_hv_nmos[ids]
+let stand_b = @n.xrec_b.xmsb2.nsg13_hv_nmos[ids]
+let stand_c = @n.xrec_c.xmsb2.nsg13_hv_nmos[ids]
+wrdata chain_qhigh_c0.dat vin i(voa_a) i(vob_a) i(vs_a) i(voa_b) i(vob_b) i(vs_b) i(voa_c) i(vob_c) i(vs_c) i(visum) vo fs_a stand_a stand_b stand_c
 
 alter vq dc=@VDD@
 alter vc dc=@VDD@
@@ -96,7 +104,10 @@ dc Vsig 1.2 1.8 0.01
 let vin = v(sig) - v(vcm)
 let vo = v(vout) - v(vcm)
 let fs_a = v(xrec_a.f) - v(s_a)
-wrdata chain_qhigh_c1.dat vin i(voa_a) i(vob_a) i(vs_a) i(voa_b) i(vob_b) i(vs_b) i(voa_c) i(vob_c) i(vs_c) i(visum) vo fs_a
+let stand_a = @n.xrec_a.xmsa2.nsg13_hv_nmos[ids]
+let stand_b = @n.xrec_b.xmsa2.nsg13_hv_nmos[ids]
+let stand_c = @n.xrec_c.xmsa2.nsg13_hv_nmos[ids]
+wrdata chain_qhigh_c1.dat vin i(voa_a) i(vob_a) i(vs_a) i(voa_b) i(vob_b) i(vs_b) i(voa_c) i(vob_c) i(vs_c) i(visum) vo fs_a stand_a stand_b stand_c
 
 alter vq dc=0
 alter vc dc=0
@@ -105,7 +116,10 @@ dc Vsig 1.2 1.8 0.01
 let vin = v(sig) - v(vcm)
 let vo = v(vout) - v(vcm)
 let fs_a = v(xrec_a.f) - v(s_a)
-wrdata chain_qlow_c0.dat vin i(voa_a) i(vob_a) i(vs_a) i(voa_b) i(vob_b) i(vs_b) i(voa_c) i(vob_c) i(vs_c) i(visum) vo fs_a
+let stand_a = @n.xrec_a.xmsb2.nsg13_hv_nmos[ids]
+let stand_b = @n.xrec_b.xmsb2.nsg13_hv_nmos[ids]
+let stand_c = @n.xrec_c.xmsb2.nsg13_hv_nmos[ids]
+wrdata chain_qlow_c0.dat vin i(voa_a) i(vob_a) i(vs_a) i(voa_b) i(vob_b) i(vs_b) i(voa_c) i(vob_c) i(vs_c) i(visum) vo fs_a stand_a stand_b stand_c
 
 alter vq dc=0
 alter vc dc=@VDD@
@@ -114,7 +128,10 @@ dc Vsig 1.2 1.8 0.01
 let vin = v(sig) - v(vcm)
 let vo = v(vout) - v(vcm)
 let fs_a = v(xrec_a.f) - v(s_a)
-wrdata chain_qlow_c1.dat vin i(voa_a) i(vob_a) i(vs_a) i(voa_b) i(vob_b) i(vs_b) i(voa_c) i(vob_c) i(vs_c) i(visum) vo fs_a
+let stand_a = @n.xrec_a.xmsa2.nsg13_hv_nmos[ids]
+let stand_b = @n.xrec_b.xmsa2.nsg13_hv_nmos[ids]
+let stand_c = @n.xrec_c.xmsa2.nsg13_hv_nmos[ids]
+wrdata chain_qlow_c1.dat vin i(voa_a) i(vob_a) i(vs_a) i(voa_b) i(vob_b) i(vs_b) i(voa_c) i(vob_c) i(vs_c) i(visum) vo fs_a stand_a stand_b stand_c
 
 .endc
 .end

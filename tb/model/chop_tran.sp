@@ -44,12 +44,8 @@ Xw_clkb clkb 0 cparasitic c=20f
 Xchop vdd 0 clk clkb in_g vcm gp gn oa ob outa outb chopper
 Xgm vdd 0 gp gn ib_gm_a oa ob gm
 Xcmp vdd 0 in_k vcm ib_cmp_a q comparator
-Xrec vdd 0 outa outb q ib_rec_a iout rectifier
+Xrec vdd 0 outa outb q clk clkb ib_rec_a iout rectifier
 Vs iout s_a 0
-
-* quiet channels b and c at their standing current
-Ib 0 s_b 10n
-Ic 0 s_c 10n
 
 * summing mirror and IV converter
 Xsum vdd 0 s_a s_b s_c isum ib_sum sum_mirror

@@ -28,10 +28,10 @@ Vcm cm 0 1.5
 Rcm cm vcm 50k
 Xcvcm vcm 0 cap_cmim w=40u l=40u
 
-* rectifier outputs as current sources at the standing level
-Ia 0 s_a 10n
-Ib 0 s_b 10n
-Ic 0 s_c 10n
+* rectifier outputs as current sources, at rest zero since each input carries its own bias
+Ia 0 s_a 0
+Ib 0 s_b 0
+Ic 0 s_c 0
 
 Xsum vdd 0 s_a s_b s_c isum ib_sum sum_mirror
 Visum inn isum 0
@@ -45,11 +45,13 @@ Xw_vcm vcm 0 cparasitic c=30f
 
 .control
 * each summing input swept with the others at rest
-dc Ia 0 80n 2n
+* Start 8 nA below rest, not at -10 nA, where the input's own bias runs out and the source
+* would pull s below ground.
+dc Ia -8n 72n 2n
 wrdata sum_a.dat i(visum) v(s_a)
-dc Ib 0 80n 2n
+dc Ib -8n 72n 2n
 wrdata sum_b.dat i(visum) v(s_b)
-dc Ic 0 80n 2n
+dc Ic -8n 72n 2n
 wrdata sum_c.dat i(visum) v(s_c)
 
 * transimpedance, extra current pulled out of the inverting input
