@@ -7,7 +7,7 @@ BENCH ?= tones
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset records cost robustness compare datasheet
+.PHONY: setup tables sim bench test ci layout layout-png clean crossings mismatch-asymmetry mismatch-transfer mismatch-offset pedestal-budget records cost robustness compare datasheet
 
 build/.setup: requirements.txt
 	@mkdir -p build
@@ -69,6 +69,10 @@ mismatch-offset: setup
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.dc_offset dc_offset doc/results/mismatch_offset.rst \
 		--title "Unit offset and 0 mV pedestal over 30 mismatch samples" \
 		--figures offset_mv,signed_offset_mv,pedestal_mv
+
+# the quiet pedestal's mismatch split by device group, operating points of the schematic at tt
+pedestal-budget: setup
+	$(PYTHON) -m energy.pedestal_budget --seeds 30 --jobs $(JOBS)
 
 # result tables of a whole `signoff run signoff/energy.toml` (CI's), every run listed, stopped ones too
 RUN ?= build/signoff/energy

@@ -8,5 +8,5 @@
 Xchop vdd vss clk clkb in vcm gp gn oa ob outa outb chopper
 Xgm vdd vss gp gn ib_gm oa ob gm
 Xcmp vdd vss in vcm ib_cmp q comparator
-Xrec vdd vss outa outb q clk clkb ib_rec iout rectifier
+Xrec vdd vss outa outb q clk clkb ib_rec vcm iout rectifier
 .ends channel

@@ -17,7 +17,7 @@ Xch_b vdd vss in_b vcm clk clkb ib_gm_b ib_cmp_b ib_rec_b s_b q_b channel
 Xch_c vdd vss in_c vcm clk clkb ib_gm_c ib_cmp_c ib_rec_c s_c q_c channel
 
 * current to voltage
-Xsum vdd vss s_a s_b s_c isum ib_sum sum_mirror
+Xsum vdd vss s_a s_b s_c isum ib_sum vcm sum_mirror
 Xota vdd vss vcm isum vout ib_iv iv_ota
 Xrf vss vout isum iv_feedback
 

@@ -1,6 +1,6 @@
 * pass-switch rectifier with flip mirror and standing sinks swapped by the chop clock
 
-.subckt rectifier vdd vss outa outb q c cb ib iout
+.subckt rectifier vdd vss outa outb q c cb ib vcm iout
 
 * bias diode, 10 nA a unit
 XMbias1 ib ib vdd vdd sg13_hv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2 units take the 20 nA
@@ -29,8 +29,9 @@ XMss_bi iout c sb vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 XMcg fd vg f vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ common gate, f tracks the summing input
 XMflip_ina fd fd Mflip_in_m vdd sg13_hv_pmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1, 10 to 60 nA, string of 2 x 8/10 um a side, area for the standing current's match
 XMflip_inb Mflip_in_m fd vdd vdd sg13_hv_pmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMflip_outa iout fd Mflip_out_m vdd sg13_hv_pmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 copy
+XMflip_outa fo fd Mflip_out_m vdd sg13_hv_pmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1:1 copy
 XMflip_outb Mflip_out_m fd vdd vdd sg13_hv_pmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMflip_k iout vcm fo vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode on vcm, holds the copy's drain within 0.5 V of fd, so it matches the diode
 
 * switch drive
 XMinv_p qb q vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter

@@ -1,6 +1,6 @@
 * 2:1 cascode summing mirrors, each input biased from the pedestal source's own diode
 
-.subckt sum_mirror vdd vss s_a s_b s_c isum ib
+.subckt sum_mirror vdd vss s_a s_b s_c isum ib vcm
 
 * bias diode, 5 nA a unit
 * Every unit below is a copy of this diode: the summing inputs' standing current and the pedestal
@@ -23,13 +23,20 @@ XMbcas1c Mbcas_0_2 vbc Mbcas_0_3 vss sg13_hv_nmos w=0.35u l=10u as=0.119p ad=0.1
 XMbcas1d Mbcas_0_3 vbc vss vss sg13_hv_nmos w=0.35u l=10u as=0.119p ad=0.119p ps=1.38u pd=1.38u
 
 * pedestal source, the three inputs' standing currents through the 2:1 mirrors, 3 x 10 nA / 2
-XMped1 isum ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 3 units, 15 nA, parallel units only
-XMped2 isum ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMped3 isum ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMped1 ped ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 3 units, 15 nA, parallel units only
+XMped2 ped ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMped3 ped ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* bias cascodes, gates on vcm
+* Without them the input bias units sat 1.1 V deeper in drain voltage than the pedestal source,
+* which left up to 110 pA at isum at 3.6 V and 85 C. With every cascode gate on vcm the units'
+* drains all sit near vcm + 0.8 V.
+XMpedk isum vcm ped vdd sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ cascode, gate draws no current from vcm
 
 * channel a
-XMy_a1 s_a ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 2 units, 10 nA, keep the input on under the chopped offset of the transconductor
-XMy_a2 s_a ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMy_a1 ya ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 2 units, 10 nA, keep the input on under the chopped offset of the transconductor
+XMy_a2 ya ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMyk_a s_a vcm ya vdd sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMin_a1a x_a s_a Min_a_1_1 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 strings of 4 x 2/10 um, area for the 2:1 match at the 5 nA standing half
 XMin_a1b Min_a_1_1 s_a Min_a_1_2 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMin_a1c Min_a_1_2 s_a Min_a_1_3 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -48,8 +55,9 @@ XMkout_a1 isum vbc y_a vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 Xw_s_a s_a vss cparasitic c=10f
 
 * channel b
-XMy_b1 s_b ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMy_b2 s_b ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMy_b1 yb ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMy_b2 yb ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMyk_b s_b vcm yb vdd sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMin_b1a x_b s_b Min_b_1_1 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMin_b1b Min_b_1_1 s_b Min_b_1_2 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMin_b1c Min_b_1_2 s_b Min_b_1_3 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -68,8 +76,9 @@ XMkout_b1 isum vbc y_b vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 Xw_s_b s_b vss cparasitic c=10f
 
 * channel c
-XMy_c1 s_c ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMy_c2 s_c ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMy_c1 yc ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMy_c2 yc ib vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMyk_c s_c vcm yc vdd sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMin_c1a x_c s_c Min_c_1_1 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMin_c1b Min_c_1_1 s_c Min_c_1_2 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMin_c1c Min_c_1_2 s_c Min_c_1_3 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u

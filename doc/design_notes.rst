@@ -204,6 +204,30 @@ Pedestal under mismatch
    has no cascode. Deriving the pedestal from the rectifiers' own bias branches, or a trim, is
    the next step.
 
+Standing sinks swapped by the chop clock
+   The pedestal's spread came from the match of the summing mirror's 15 nA pedestal source
+   against three standing currents made in other branches (the bias bank's rectifier and
+   summing branches, each rectifier's replica source and sink, the flip mirror and the 2:1
+   mirrors). make pedestal-budget on the circuits of commit 67a58aa put 1.8 mV of sigma on the
+   sinks and their replica, 1.6 mV on the bias bank's summing branch, 1.9 mV on the summing
+   strings and 1.0 to 1.1 mV each on the flip mirror and the IV OTA (3.3 mV in all). Fix: two
+   equal sinks that the clock swaps between F and iout, so each channel's standing current is
+   taken back out of iout inside the rectifier, and a 10 nA bias for each summing input from
+   the summing mirror's own diode, which also gives the pedestal source. The summing strings
+   are now 4 × 2/10 µm and the flip mirror strings of 2 × 8/10 µm. The budget's sigma fell to
+   1.5 mV (doc/results/pedestal_budget.rst). What is left is the 2:1 summing mirrors (1.0 mV)
+   and the IV OTA's own offset (1.1 mV), which no swap with a two-phase clock removes.
+
+Flip mirror swapped by the clock
+   The first version of that fix also swapped the flip mirror's diode and copy at every edge.
+   Its two drains then moved between fd (about 2.5 V) and iout (about 0.9 V), and the charge
+   that each edge put into iout gave a systematic pedestal of 1.26 mV at tt (dc_offset.sp,
+   schematic), against 0.15 mV without the swap. That version also stopped the transfer bench
+   at tt with "Timestep too small" at 4.639 ms, on a chop edge. The stop was not traced further,
+   because the swap was dropped for its charge. Fix: a fixed flip mirror with four times the
+   area, whose error times 10 nA is now the rectifier's only first-order term (0.4 mV in the
+   budget).
+
 Short cascode diode
    The cascode gate's diode was cut from ten units in series to four, since longer chains fail
    in the operating point. At 10 nA through 0.3/10 units, vbc fell by 13 to 28 mV, the top units
@@ -416,6 +440,12 @@ Timestep too small at zero crossings
    step in the transient benches (0.5 µs in the delay bench). A larger step or the default
    tolerances failed at one corner or another.
 
+Channel block bench out of date
+   tb/blocks/channel_tran.sp still gave the channel nine nodes after the channel gained its
+   chop clock ports, so it no longer ran, and nothing in CI or make crossings read it. Fix: the
+   deck drives clk and clkb from the chop clock of the unit's benches and feeds no standing
+   current into the idle summing inputs, which now bias themselves.
+
 Operating point of the lean channel
    With the lean comparator the channel's operating point at a negative input fails gmin
    stepping and converges only by source stepping, and in a transient bench source stepping can
@@ -495,6 +525,17 @@ Trunks at the edge of the channel
    pins, the preamplifier pair is split over two rows (A B B A under B A A B) above its loads,
    and the gm stage, the decision quad and the buffer share one row beside the pair. pa and dx
    now carry 23 and 18 fF, and the delay is 4.3 µs at tt (2.24 µs on the schematic).
+
+Clock trunks across the comparator
+   With the sinks on the chop clock, the first redraw kept the rectifier above the comparator,
+   so the clk and clkb trunks ran from the chopper across the comparator's rows and coupled
+   about 0.9 fF into its buffer node zb and 0.6 fF into zs and shift. In the whole unit the
+   extracted dc_offset bench took 8,404 time points at tt against 5,153 on the schematic, and
+   134 against 64 s. Grounding the channel's coupling capacitors group by group, with the same
+   total on each net, found the cause: with only the clocks' couplings to those comparator
+   nodes grounded it took 4,586 points, and with any other group grounded 8,300 to 9,200. Fix:
+   the rectifier is placed between the transconductor and the comparator, so the clocks never
+   reach the comparator. The extracted bench now takes 4,818 points and 70 s at tt.
 
 Adjacent tracks of a differential pair
    pa and pb ran on neighbouring tracks and coupled by 13 fF, which counts twice for a

@@ -564,15 +564,16 @@ def rectifier(sheet, net, gap):
     nmos.mos("n", 0.5, 0.45, "outb", "qb", "f", "vss")
 
     # bias diode about the replica source (ib vg ib), then the flip strings, in out out in, between dummies
-    pmos = sheet.row(net, "vdd ib vg fd iout q qb in_m out_m")
+    pmos = sheet.row(net, "vdd ib vg fd iout q qb in_m out_m fo vcm")
     for drain in ("ib", "vg", "ib"):
         pmos.mos("p", 5, 10, drain, "ib", "vdd", "vdd")
     pmos.dummy("p", 8, 10, "vdd")
     pmos.mos("p", 8, 10, "in_m", "fd", "vdd", "vdd")
     pmos.mos("p", 8, 10, "out_m", "fd", "vdd", "vdd")
-    pmos.mos("p", 8, 10, "iout", "fd", "out_m", "vdd")
+    pmos.mos("p", 8, 10, "fo", "fd", "out_m", "vdd")
     pmos.mos("p", 8, 10, "fd", "fd", "in_m", "vdd")
     pmos.dummy("p", 8, 10, "vdd")
+    pmos.mos("p", 4, 1, "iout", "vcm", "fo", "vdd")
     pmos.mos("p", 0.5, 0.4, "qb", "q", "vdd", "vdd")
 
 
@@ -599,9 +600,9 @@ def build(name, blocks, ports, probes=()):
 SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 
 build("rectifier",
-      [(rectifier, "rec", {**SUPPLIES, **{port: port for port in ("outa", "outb", "q", "c", "cb", "ib", "iout")}},
+      [(rectifier, "rec", {**SUPPLIES, **{port: port for port in ("outa", "outb", "q", "c", "cb", "ib", "vcm", "iout")}},
         False)],
-      ["vdd", "vss", "outa", "outb", "q", "c", "cb", "ib", "iout"])
+      ["vdd", "vss", "outa", "outb", "q", "c", "cb", "ib", "vcm", "iout"])
 
 # The rectifier sits between the transconductor and the comparator, so the chop clock's trunks
 # never cross the comparator. Across it they coupled into zb, zs and shift, and the kicks at every
@@ -610,7 +611,7 @@ build("channel",
       [(transconductor, "gm", {**SUPPLIES, "ib": "ib_gm", "outa": "outa", "outb": "outb", "clk": "clk",
                                "clkb": "clkb", "in": "in", "vcm": "vcm"}, True),
        (rectifier, "rec", {**SUPPLIES, "ib": "ib_rec", "iout": "iout", "outa": "outa", "outb": "outb", "q": "q",
-                          "c": "clk", "cb": "clkb"}, False),
+                          "c": "clk", "cb": "clkb", "vcm": "vcm"}, False),
        (comparator, "cmp", {**SUPPLIES, "ib": "ib_cmp", "in": "in", "vcm": "vcm", "q": "q"}, True)],
       ["vdd", "vss", "in", "vcm", "clk", "clkb", "ib_gm", "ib_cmp", "ib_rec", "iout", "q"],
       [("rec_f", "xrec_f")])

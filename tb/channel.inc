@@ -26,7 +26,7 @@ Rcm cm vcm 50k
 Xcvcm vcm 0 cap_cmim w=40u l=40u
 
 * summing input
-Xsum vdd 0 iout s_b s_c isum ib_sum sum_mirror
+Xsum vdd 0 iout s_b s_c isum ib_sum vcm sum_mirror
 Visum isum 0 1.5
 
 .options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1 rshunt=1e13

@@ -26,7 +26,7 @@ Vunused_idle_6 vdd u6_idle 0
 Vunused_idle_7 vdd u7_idle 0
 Vunused_idle_8 vdd u8_idle 0
 Vunused_idle_9 vdd u9_idle 0
-Xsum_idle vdd 0 s_a_idle s_b_idle s_c_idle isum_idle ib_sum_idle sum_mirror
+Xsum_idle vdd 0 s_a_idle s_b_idle s_c_idle isum_idle ib_sum_idle vcm_idle sum_mirror
 Xota_idle vdd 0 vcm_idle isum_idle ota_idle ib_iv_idle iv_ota
 Vprobe_idle vout_idle ota_idle dc 0 ac 1
 Iprobe_idle 0 ota_idle dc 0 ac 0
@@ -58,7 +58,7 @@ Vunused_mid_9 vdd u9_mid 0
 Isa_mid vdd s_a_mid 25n
 Isb_mid vdd s_b_mid 25n
 Isc_mid vdd s_c_mid 25n
-Xsum_mid vdd 0 s_a_mid s_b_mid s_c_mid isum_mid ib_sum_mid sum_mirror
+Xsum_mid vdd 0 s_a_mid s_b_mid s_c_mid isum_mid ib_sum_mid vcm_mid sum_mirror
 Xota_mid vdd 0 vcm_mid isum_mid ota_mid ib_iv_mid iv_ota
 Vprobe_mid vout_mid ota_mid dc 0 ac 1
 Iprobe_mid 0 ota_mid dc 0 ac 0

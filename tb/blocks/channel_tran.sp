@@ -24,7 +24,7 @@ Rclk clk_src clk 2k
 Rclkb clkb_src clkb 2k
 
 Xch vdd 0 in vcm clk clkb ibgm ibcmp ibrec iout q channel
-Xsum vdd 0 s_a s_b s_c isum ibsum sum_mirror
+Xsum vdd 0 s_a s_b s_c isum ibsum vcm sum_mirror
 
 .control
 * amplitude, keep equal to the sine above

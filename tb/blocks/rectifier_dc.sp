@@ -21,8 +21,8 @@ Vc c 0 0
 Vcb cb 0 {vdd}
 
 Xgm vdd 0 inp inn ibgm outa outb gm
-Xrec vdd 0 outa outb q c cb ibrec iout rectifier
-Xsum vdd 0 s_a s_b s_c isum ibsum sum_mirror
+Xrec vdd 0 outa outb q c cb ibrec cm iout rectifier
+Xsum vdd 0 s_a s_b s_c isum ibsum cm sum_mirror
 
 .control
 * q high selects outb

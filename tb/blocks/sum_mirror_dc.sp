@@ -8,7 +8,7 @@ Ib ib 0 20n
 Ia 0 s_a 0
 Visum isum 0 1.5
 
-Xsum vdd 0 s_a s_b s_c isum ib sum_mirror
+Xsum vdd 0 s_a s_b s_c isum ib isum sum_mirror
 
 .control
 * residue at rest, positive when the mirrors sink more than the pedestal source gives

@@ -40,7 +40,7 @@ Xchop_a vdd 0 clk clkb in_a vcm gp_a gn_a oa_a ob_a outa_a outb_a chopper
 Xgm_a vdd 0 gp_a gn_a ib_gm_a oa_a ob_a gm
 Voa_a outa_a ra_a 0
 Vob_a outb_a rb_a 0
-Xrec_a vdd 0 ra_a rb_a q clk clkb ib_rec_a iout_a rectifier
+Xrec_a vdd 0 ra_a rb_a q clk clkb ib_rec_a vcm iout_a rectifier
 Vs_a iout_a s_a 0
 
 * channel b
@@ -48,7 +48,7 @@ Xchop_b vdd 0 clk clkb in_b vcm gp_b gn_b oa_b ob_b outa_b outb_b chopper
 Xgm_b vdd 0 gp_b gn_b ib_gm_b oa_b ob_b gm
 Voa_b outa_b ra_b 0
 Vob_b outb_b rb_b 0
-Xrec_b vdd 0 ra_b rb_b q clk clkb ib_rec_b iout_b rectifier
+Xrec_b vdd 0 ra_b rb_b q clk clkb ib_rec_b vcm iout_b rectifier
 Vs_b iout_b s_b 0
 
 * channel c
@@ -56,11 +56,11 @@ Xchop_c vdd 0 clk clkb in_c vcm gp_c gn_c oa_c ob_c outa_c outb_c chopper
 Xgm_c vdd 0 gp_c gn_c ib_gm_c oa_c ob_c gm
 Voa_c outa_c ra_c 0
 Vob_c outb_c rb_c 0
-Xrec_c vdd 0 ra_c rb_c q clk clkb ib_rec_c iout_c rectifier
+Xrec_c vdd 0 ra_c rb_c q clk clkb ib_rec_c vcm iout_c rectifier
 Vs_c iout_c s_c 0
 
 * summing mirror and IV converter
-Xsum vdd 0 s_a s_b s_c isum ib_sum sum_mirror
+Xsum vdd 0 s_a s_b s_c isum ib_sum vcm sum_mirror
 Visum inn isum 0
 Xota vdd 0 vcm inn vout ib_iv iv_ota
 Xrf 0 vout inn iv_feedback

@@ -33,7 +33,7 @@ Ia 0 s_a 0
 Ib 0 s_b 0
 Ic 0 s_c 0
 
-Xsum vdd 0 s_a s_b s_c isum ib_sum sum_mirror
+Xsum vdd 0 s_a s_b s_c isum ib_sum vcm sum_mirror
 Visum inn isum 0
 Iiv inn 0 dc 0 ac 1
 Xota vdd 0 vcm inn vout ib_iv iv_ota

@@ -43,11 +43,11 @@ Rclkb cb_src clkb 2k
 Xchop vdd 0 clk clkb in_g vcm gp gn oa ob outa outb chopper
 Xgm vdd 0 gp gn ib_gm_a oa ob gm
 Xcmp vdd 0 in_k vcm ib_cmp_a q comparator
-Xrec vdd 0 outa outb q clk clkb ib_rec_a iout rectifier
+Xrec vdd 0 outa outb q clk clkb ib_rec_a vcm iout rectifier
 Vs iout s_a 0
 
 * summing mirror and IV converter
-Xsum vdd 0 s_a s_b s_c isum ib_sum sum_mirror
+Xsum vdd 0 s_a s_b s_c isum ib_sum vcm sum_mirror
 Xota vdd 0 vcm isum vout ib_iv iv_ota
 Xrf 0 vout isum iv_feedback
 Xload vout 0 cap_cmim w=25.8u l=25.8u

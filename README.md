@@ -129,6 +129,7 @@ Other targets:
 | `make datasheet RUN=<run folder>` | `doc/datasheet.rst` and its plots from the same run folder and the records |
 | `make crossings` | each block's shortest bench at the corner crossings, `doc/results/crossings.rst` |
 | `make mismatch-asymmetry`, `mismatch-transfer`, `mismatch-offset` | the mismatch runs too long for CI (30, 10 and 30 seeds), each with its table in `doc/results/` |
+| `make pedestal-budget` | the quiet pedestal's mismatch sigma split by device group (30 seeds, operating points of the schematic at tt), `doc/results/pedestal_budget.rst` |
 
 ## Channel layout
 
