@@ -49,26 +49,27 @@ ci: tables layout
 crossings: setup
 	$(PYTHON) -m energy.crossings
 
-# mismatch runs too long for CI, each leaving its table in doc/results
+# mismatch runs too long for CI, each leaving its table in doc/results, also when an aim is missed;
+# the target still fails then
 MISMATCH = signoff/long/mismatch.toml
 
 mismatch-asymmetry: setup
-	$(SIGNOFF) sim $(MISMATCH) asymmetry --corner tt --samples 30 -j $(JOBS)
+	$(SIGNOFF) sim $(MISMATCH) asymmetry --corner tt --samples 30 -j $(JOBS); status=$$?; \
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.asymmetry asymmetry doc/results/mismatch_asymmetry.rst \
 		--title "Asymmetry over 30 mismatch samples" \
-		--figures asymmetry_pct,asymmetry_3_periods_pct,asymmetry_worst_period_pct,sf_step_mv
+		--figures asymmetry_pct,asymmetry_3_periods_pct,asymmetry_worst_period_pct,sf_step_mv && exit $$status
 
 mismatch-transfer: setup
-	$(SIGNOFF) sim $(MISMATCH) transfer --corner tt --samples 10 -j $(JOBS)
+	$(SIGNOFF) sim $(MISMATCH) transfer --corner tt --samples 10 -j $(JOBS); status=$$?; \
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.transfer transfer doc/results/mismatch_transfer.rst \
 		--title "Transfer over 10 mismatch samples" \
-		--figures error_pct,error_10mv_pct,gain,intercept_mv
+		--figures error_pct,error_10mv_pct,gain,intercept_mv && exit $$status
 
 mismatch-offset: setup
-	$(SIGNOFF) sim $(MISMATCH) dc_offset --corner tt --samples 30 -j $(JOBS)
+	$(SIGNOFF) sim $(MISMATCH) dc_offset --corner tt --samples 30 -j $(JOBS); status=$$?; \
 	$(PYTHON) -m energy.records samples build/signoff/mismatch.sim.dc_offset dc_offset doc/results/mismatch_offset.rst \
 		--title "Unit offset and 0 mV pedestal over 30 mismatch samples" \
-		--figures offset_mv,signed_offset_mv,pedestal_mv
+		--figures offset_mv,signed_offset_mv,pedestal_mv && exit $$status
 
 # the quiet pedestal's mismatch split by device group, operating points of the schematic at tt
 pedestal-budget: setup
