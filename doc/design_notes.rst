@@ -228,6 +228,24 @@ Flip mirror swapped by the clock
    area, whose error times 10 nA is now the rectifier's only first-order term (0.4 mV in the
    budget).
 
+Bias units at unequal drain voltages
+   With the summing inputs biased from the summing mirror's own diode, the residue at isum
+   reached 111 pA at ff, 3.6 V, 85 °C with wcs passives (sum_mirror_dc.sp, make crossings), and
+   the rectifier's bench 151 pA, against the blocks' own 40 pA bound. The bias units' drains sat
+   at S (about 0.45 V), the pedestal source's at isum (1.5 V) and the flip copy's at iout, so each
+   copy differed from its diode by its own drain voltage, which grows with the supply and the
+   temperature. Fix: PMOS cascodes with their gates on vcm for the bias units, the pedestal
+   source and the flip copy, which puts every one of those drains near vcm + 0.8 V. The residues
+   are now 2.3 and 22.6 pA at that crossing, and every block works at every crossing.
+
+Larger IV OTA for its offset
+   After the swap the IV OTA's own input offset was the largest term of the pedestal budget
+   (1.1 mV). Load strings of 4 × 2/10 µm in place of 2 × 1/10 µm took it to 0.84 mV, and a pair
+   four units deep in addition to 0.69 mV (pedestal operating points, 30 seeds). The phase margin
+   at fast_hot fell from 57.9° to 49.5° and 42.5° (stability.sp, schematic), because the larger
+   load moves the mirror pole down and the larger pair loads the summing node. Neither change was
+   kept, so the OTA's offset stays in the pedestal.
+
 Short cascode diode
    The cascode gate's diode was cut from ten units in series to four, since longer chains fail
    in the operating point. At 10 nA through 0.3/10 units, vbc fell by 13 to 28 mV, the top units

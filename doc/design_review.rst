@@ -345,3 +345,60 @@ small simulations of single devices and sub-circuits of the kit.
        point, with the level shift held by its 2:1 pair; the delay and start-up benches start
        decided.
      - CI run of commit 764fe0e: every operating point converged by gmin stepping, corners and mismatch samples, after the benches were made to start with every q high. buffer_startup 0.66, 1.53 and 0.13 µs; comparator_delay met at every corner.
+
+Review of the pedestal plan
+---------------------------
+
+The swapped standing sinks and the summing inputs' own bias were reviewed before they were
+built, by a reader who got only the specification and the revised plan (now
+doc/sizing/pedestal.rst), and who worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - P1
+     - The remaining terms of the budget add to about 1.5 mV of sigma, so about half the seeds
+       miss ±1 mV and most miss the 0.57 mV that 3 % of the 10 mV point allows. The plan should
+       say so, try the smallest standing current first and name the options left out.
+     - blocks the 10 mV aim under mismatch (aims only)
+     - Not fixed. The misses are stated against the 10 mV point. 10 nA is kept, since the chopped
+       transconductor offset reaches about 6 nA a channel in a 3σ part. The three-state rotation
+       and the swapped 1:1 summing mirror are named as left out (doc/sizing/pedestal.rst).
+     - @PEDESTAL@
+   * - P2
+     - The flip mirror's copy and the bias units work at other drain voltages than their diodes,
+       which leaves a systematic error that grows with the supply and the temperature.
+     - risks transfer and the pedestal at the hot corners
+     - Fixed. PMOS cascodes with their gates on vcm for the flip copy, the summing inputs' bias
+       units and the pedestal source. A flip error is a gain and pedestal error and never
+       asymmetry, because every half cycle carries one output direct and the other flipped.
+     - make crossings (schematic): residue at isum 22.6 pA in rectifier_dc.sp and 2.3 pA in sum_mirror_dc.sp at ff, 3.6 V, 85 °C with wcs passives, from 151 and 111 pA without the cascodes; every block works at every crossing. Flip ratio 1.001 at tt in the model bench.
+   * - P3
+     - Switch charge, edge skew and duty error are outside a budget taken with the clock held.
+     - risks the pedestal at corners
+     - Estimated and simulated. At 4.096 kHz a third of about 1 fC at each edge is about 3 pA a
+       channel. The clocks are the unit's complementary phases with 20 ns edges.
+     - dc_offset with the running clock and the extracted channel: @NOMINAL@
+   * - P4
+     - At a quiet input the comparator can hold q low, and the flip path's settling may not
+       average the square wave.
+     - risks the pedestal
+     - Checked. The budget's operating points with q held low give the same spread as with q high.
+     - Operating points with q low, 30 seeds (the budget's deck with q tied to vss): sigma 1.42 mV against 1.37 mV with q high, schematic at tt. The recorded dc_offset seeds leave q where the comparator's own offset puts it.
+   * - P5
+     - Two off switches sit between F and iout in every phase and may leak at the fast, hot corner.
+     - minor
+     - Simulated at the corner.
+     - rectifier_dc.sp at ff, 3.6 V, 85 °C with wcs passives: F − S 11.3 mV at rest and a residue of 22.6 pA at isum with the switches in place.
+   * - P6
+     - The four-unit chains may fail by headroom rather than convergence at slow, cold and 3.0 V.
+     - minor
+     - Checked. Eight or more series units fail the operating point's Newton iterations in
+       ngspice, four do not; the strings keep their headroom.
+     - make crossings at ss, 3.0 V, −40 °C: summing mirror ratio 0.500 at 10 nA, 0.028 % change to 70 nA, s at 0.78 V at 70 nA; rectifier symmetry 0.011 %.
