@@ -74,8 +74,6 @@ mismatch-offset: setup
 # the quiet pedestal's mismatch split by device group, operating points of the schematic at tt
 pedestal-budget: setup
 	$(PYTHON) -m energy.pedestal_budget --seeds 30 --jobs $(JOBS)
-	$(PYTHON) -m energy.pedestal_budget --seeds 30 --jobs $(JOBS) --q low --work build/pedestal_budget_q_low \
-		--out doc/results/pedestal_budget_q_low.rst
 
 # result tables of a whole `signoff run signoff/energy.toml` (CI's), every run listed, stopped ones too
 RUN ?= build/signoff/energy

@@ -44,10 +44,3 @@ def test_comparator_not_found_once_fails(tmp_path, count):
     folder.mkdir()
     with pytest.raises(SystemExit):
         pedestal_budget.prepare(circuits(tmp_path, count), folder, None, None)
-
-
-def test_q_can_be_held_low(tmp_path):
-    folder = tmp_path / "copy"
-    folder.mkdir()
-    pedestal_budget.prepare(circuits(tmp_path), folder, None, None, "vss")
-    assert "Rq q vss 1" in (folder / "circuits" / "channel.spice").read_text()
