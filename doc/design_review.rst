@@ -266,9 +266,12 @@ until the cause of its stop was found.
      - The quiet-input pedestal spreads with a sigma of 3.1 mV over 30 seeds, because the summing
        mirror's pedestal source cannot match three flip-input standing currents after the chopper.
      - transfer at small inputs in production
-     - Still open. It is the next step of the design, together with the extracted channel in the
-       unit; the aims of ±1 mV and ±3 % gate nothing.
-     - make mismatch-offset (30 seeds, doc/results/mismatch_offset.rst) on the lean unit's circuits, which are this design's: pedestal −6.2 to +8.8 mV, sigma 3.9 mV, 25 of 30 seeds outside ±1 mV, so the aim is still missed. The 10 mV point's spread was not rerun on this design (doc/results/mismatch.rst).
+     - Improved, and still missed. Each rectifier swaps two equal standing sinks between F and
+       iout with the chop clock, so its standing current is cancelled inside the channel, and
+       the summing inputs' bias and the pedestal source come from one diode with cascodes on vcm
+       (review P1 to P6 below, doc/sizing/pedestal.rst). The 2:1 summing mirrors and the IV OTA's
+       own offset are what is left. The aims of ±1 mV and ±3 % gate nothing.
+     - make mismatch-offset, 30 seeds, extracted channel in the unit at tt: pedestal sigma 1.80 mV (3.9 mV before), 16 of 30 seeds outside ±1 mV (25 before). make mismatch-transfer, 10 seeds, same netlist: 10 mV point sigma 8.6 % with all 10 seeds run (12.8 % in the 5 of 10 that ran before), 9 of 10 outside ±3 %. Both aims missed.
    * - R13
      - Quiet comparators at an exactly balanced input are kicked across at every chop edge, and the
        nominal asymmetry runs take twice the points of a mismatch sample.
@@ -370,7 +373,7 @@ doc/sizing/pedestal.rst), and who worked the cases by hand.
      - Not fixed. The misses are stated against the 10 mV point. 10 nA is kept, since the chopped
        transconductor offset reaches about 6 nA a channel in a 3σ part. The three-state rotation
        and the swapped 1:1 summing mirror are named as left out (doc/sizing/pedestal.rst).
-     - @PEDESTAL@
+     - make mismatch-offset, 30 seeds, extracted channel in the unit at tt: pedestal −4.02 to +3.87 mV, mean −0.22 mV, sigma 1.80 mV, 16 of 30 seeds outside ±1 mV (missed). make mismatch-transfer, 10 seeds, same netlist: 10 mV point −19.3 to +8.8 %, sigma 8.6 %, 9 of 10 outside ±3 % (missed). Budget in doc/results/pedestal_budget.rst.
    * - P2
      - The flip mirror's copy and the bias units work at other drain voltages than their diodes,
        which leaves a systematic error that grows with the supply and the temperature.
@@ -389,8 +392,10 @@ doc/sizing/pedestal.rst), and who worked the cases by hand.
      - At a quiet input the comparator can hold q low, and the flip path's settling may not
        average the square wave.
      - risks the pedestal
-     - Checked. The budget's operating points with q held low give the same spread as with q high.
-     - Operating points with q low, 30 seeds (the budget's deck with q tied to vss): sigma 1.42 mV against 1.37 mV with q high, schematic at tt. The recorded dc_offset seeds leave q where the comparator's own offset puts it.
+     - Checked. With the clock held, q low in one phase is the same circuit as q high in the other,
+       because the chopper's output switches and the pass switches swap the same two outputs, so
+       the operating-point budget is the same for both. Settling is left to the transient runs.
+     - make mismatch-offset (30 seeds, extracted channel in the unit at tt): every seed ran with q where its comparator's own offset puts it, and the spread (sigma 1.80 mV) is that of the budget's operating points (1.75 mV).
    * - P5
      - Two off switches sit between F and iout in every phase and may leak at the fast, hot corner.
      - minor
