@@ -215,8 +215,12 @@ Standing sinks swapped by the chop clock
    taken back out of iout inside the rectifier, and a 10 nA bias for each summing input from
    the summing mirror's own diode, which also gives the pedestal source. The summing strings
    are now 4 × 2/10 µm and the flip mirror strings of 2 × 8/10 µm. The budget's sigma fell to
-   1.5 mV (doc/results/pedestal_budget.rst). What is left is the 2:1 summing mirrors (1.0 mV)
-   and the IV OTA's own offset (1.1 mV), which no swap with a two-phase clock removes.
+   1.75 mV with the cascodes below (doc/results/pedestal_budget.rst). What is left is the 2:1
+   summing mirrors (1.0 mV) and the IV OTA's own offset (1.1 mV), which no swap with a two-phase
+   clock removes. On the extracted channel in the unit (make mismatch-offset, 30 seeds at tt)
+   the pedestal now spreads from −4.02 to +3.87 mV, sigma 1.80 mV, with 16 seeds outside the
+   ±1 mV aim (open, signoff/pending), and the 10 mV point of the transfer (make
+   mismatch-transfer, 10 seeds) from −19.3 to +8.8 %, sigma 8.6 %.
 
 Flip mirror swapped by the clock
    The first version of that fix also swapped the flip mirror's diode and copy at every edge.
@@ -457,6 +461,15 @@ Timestep too small at zero crossings
    nodes regenerating. Fix: reltol = 1e-4, abstol = 1e-14, chgtol = 1e-17 and a 1 µs maximum
    step in the transient benches (0.5 µs in the delay bench). A larger step or the default
    tolerances failed at one corner or another.
+
+Planted fault that no longer reached the simulation
+   In the first CI run with the channel's layout key in the unit (commit 7fc5dab) the planted
+   fault unequal_beta left comparator_delay passing, and signoff failed the faults check. The
+   patch changed only circuits/comparator.spice, but every bench of the unit now simulates the
+   extracted channel, which the patch never touched. Fix: the patch changes the layout script
+   in the same way (a second unit in series with the cross-coupled device on dx) and the fault
+   rebuilds the layout, so LVS still matches and the extracted channel carries the fault. With
+   it the comparator never decides within the delay bench (571 µs at every corner, extracted).
 
 Channel block bench out of date
    tb/blocks/channel_tran.sp still gave the channel nine nodes after the channel gained its

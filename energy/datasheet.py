@@ -305,16 +305,6 @@ def parse_list_tables(text):
     return [(table[0], table[1:]) for table in tables if table]
 
 
-def config_netlist(path):
-    """What a configuration simulates: cells with a layout key are extracted, the rest schematic."""
-    limits = read_limits(path)
-    cells = limits.get("library", {}).get("cells", [])
-    drawn = [cell["name"] for cell in limits.get("cell", []) if cell.get("layout")]
-    if "layout" in limits.get("library", {}):
-        drawn = cells
-    return records.netlist_words(drawn, [cell for cell in cells if cell not in drawn])
-
-
 def read_record(path):
     """A record of mismatch samples: its title, and {figure: [(sample, value or None, stop)]}."""
     try:
@@ -325,10 +315,11 @@ def read_record(path):
     tables = parse_list_tables(text)
     if not title or not tables:
         raise RecordError(f"{path}: not a record of samples")
-    # a record made before records named their netlist: the mismatch configuration's netlist
+    # a record made before records named their netlist was made on an earlier design, whose
+    # netlist the present configuration no longer tells
     simulated = (records.record_simulated(text, path) if "Simulated:" in text
-                 else f"{config_netlist(ROOT / 'signoff' / 'long' / 'mismatch.toml')} (the record names "
-                      "none; from its configuration)")
+                 else "not named by the record, which is older than the present design "
+                      "(doc/results/mismatch.rst names the design it was made on)")
     header, rows = tables[0]
     figures = {name: [] for name in header[1:]}
     for row in rows:
@@ -810,12 +801,12 @@ def build(run_folder, out, channel_folder=None, results=None):
              "Every row of the specification is listed at each corner with the figure of this run. A "
              "figure comes from signoff's values table of the run and, where the row has none at that "
              "corner, from the bench's own print in that run. A run that ngspice stopped has no figure, "
-             "and its stop time is given. The row texts are the specification's own. Where one says "
-             "extracted, the netlist column tells what was simulated in this run: the whole unit's rows "
-             "on the schematic, comparator_delay and comparator_offset_sigma on the channel's schematic "
-             "with its bias bank and one summing input, comparator_delay also on the extracted channel "
-             "alone, and the model rows "
-             "as the model against the schematic. The status is signoff's own, from the run's report, and a "
+             "and its stop time is given. The row texts are the specification's own. The netlist column "
+             "tells what was simulated in this run: the whole unit's rows on the extracted channel with "
+             "the other blocks' schematics, comparator_delay and comparator_offset_sigma on the extracted "
+             "channel alone with its bias bank and one summing input, comparator_delay also in "
+             "signoff/channel.toml, and the model rows as the model, whose block benches run on "
+             "schematics, against the unit. The status is signoff's own, from the run's report, and a "
              "row marked pending is on the pending list in ``signoff/pending`` with its reason and best "
              "figures.\n",
              spec_table(runs, corners), ""]

@@ -169,8 +169,11 @@ def corner_table(values, corners, title, source, simulated):
         for corner in corners:
             found = [value for _, where, value, *_ in mine if where == corner]
             lines.append(f"     - {found[0]:.4g}" if found else "     - no value")
-        samples = [value for _, where, value, *_ in mine if "sample" in where]
-        if len(samples) >= 2:
+        samples = [value for _, where, value, *_ in mine if "sample" in where and " of " not in where]
+        statistics = [(where.split(", ", 1)[-1], value) for _, where, value, *_ in mine if " of " in where]
+        if statistics and len(samples) < 2:
+            lines.append("     - " + ", ".join(f"{what} {value:.4g}" for what, value in statistics))
+        elif len(samples) >= 2:
             mean, sigma, least, greatest = summary(samples)
             lines.append(f"     - {len(samples)}: mean {mean:.4g}, sigma {sigma:.3g}, "
                          f"{least:.4g} to {greatest:.4g}")

@@ -99,7 +99,7 @@ def test_record_that_names_no_netlist_says_so(tmp_path):
     text = (CASES / "datasheet_record.rst").read_text()
     path = tmp_path / "old_record.rst"
     path.write_text(text.replace("Simulated: extracted channel, other blocks schematic.\n\n", ""))
-    assert datasheet.read_record(path)[2].endswith("(the record names none; from its configuration)")
+    assert datasheet.read_record(path)[2].startswith("not named by the record")
     path.write_text(text.replace("Simulated: extracted channel, other blocks schematic.", "Simulated: "))
     with pytest.raises(RecordError):
         datasheet.read_record(path)
@@ -116,13 +116,3 @@ def test_transfer_means_of_a_known_rectifier(tmp_path):
     amplitudes, means = datasheet.transfer_means(tmp_path)
     expected = [gain * post.CHANNELS * 2 * value / math.pi for value in amplitudes]
     assert means == pytest.approx(expected, rel=1e-3)
-
-
-def test_configuration_netlist_names_the_extracted_cells(tmp_path):
-    base = ('kind = "models"\n[library]\ncells = ["channel", "iv_ota"]\n'
-            '[[corner]]\nname = "tt"\n[[spec]]\nname = "x"\n')
-    path = tmp_path / "config.toml"
-    path.write_text(base)
-    assert datasheet.config_netlist(path) == "schematic"
-    path.write_text(base + '[[cell]]\nname = "channel"\nlayout = "build/layout/channel.gds"\n')
-    assert datasheet.config_netlist(path) == "extracted channel, other blocks schematic"

@@ -151,3 +151,11 @@ def test_limits_without_a_bound_fail(tmp_path):
     path.write_text('[[spec]]\nname = "transfer"\nmax = 3\n[[spec]]\nname = "output_stability"\nmin = 45\n'
                     '[[spec]]\nname = "transfer_gain"\nstretch = true\n')
     assert records.read_bounds(path) == {"transfer": ("max", 3.0), "output_stability": ("min", 45.0)}
+
+
+def test_corner_table_shows_a_statistic_of_samples(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    'comparator_offset_sigma,"tt, sigma of 30 samples",1.902,mV,schematic\n')
+    text = records.corner_table(records.read_values(path), ["tt", "slow_cold", "fast_hot"], "T", "x", "y")
+    assert "     - sigma of 30 samples 1.902" in text

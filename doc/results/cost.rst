@@ -1,7 +1,7 @@
 Simulation cost of each bench
 =============================
 
-Each bench at tt in three states of the design, all on the schematic. Before: commit a3ed4dd with
+Each bench at tt in three states of the design, all on the schematic, and below with the channel extracted. Before: commit a3ed4dd with
 its benches (932 MOS instances, trtol = 10, the comparator rows on the whole unit), run with
 ``signoff sim``. Lean: the first CI run of the lean unit, on the sources committed as 74ba680
 (527 MOS instances in the unit, trtol = 1, reltol = 5e-5, chgtol = 1e-17, the comparator rows on
@@ -115,3 +115,76 @@ took 10,894 s by ngspice's report: tones 4,167 s, asymmetry 3,713 s for 13 runs,
 1,703 s, cmp_offset 534 s for 30 samples, startup 429 s, dc_offset 192 s, delay 148 s and
 stability 9 s. On a 2-core machine the same work would take about 94 minutes, inside CI's 120.
 The per-run table of that run is ``ci_cost.rst``.
+
+With the channel extracted
+--------------------------
+
+The CI run of commit de35d13 simulates the drawn channel, extracted with capacitance only, in
+every bench of the unit. The table gives each bench at tt against the present state above
+(schematic, commit 764fe0e). cmp_offset is one mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - schematic: s
+     - schematic: time points
+     - schematic: MOS
+     - extracted: s
+     - extracted: time points
+     - extracted: MOS
+   * - tones
+     - 1,413
+     - 128,254
+     - 527
+     - 2,247
+     - 120,043
+     - 687
+   * - transfer
+     - 577
+     - 49,047
+     - 527
+     - 971
+     - 52,445
+     - 687
+   * - asymmetry
+     - 366
+     - 26,693
+     - 527
+     - 505
+     - 28,068
+     - 687
+   * - delay
+     - 52
+     - 15,989
+     - 216
+     - 95
+     - 17,573
+     - 288
+   * - dc_offset
+     - 60
+     - 5,899
+     - 527
+     - 93
+     - 4,764
+     - 687
+   * - startup
+     - 180
+     - 13,863
+     - 527
+     - 146
+     - 7,551
+     - 687
+
+The time points hardly change, so the extraction adds no small steps of its own. The first
+redraw did: with the chop clock's trunks across the comparator, the extracted dc_offset bench
+took 8,404 points against 5,153 on the schematic (design notes, Clock trunks across the
+comparator). Each point now costs 1.5 to 1.7 times as much, because the unit carries 687 MOS
+instances, 105 of them the channels' dummy devices and 55 the swapped sinks, cascodes and
+larger summing strings of the pedestal change, and about 5,540 equations. The whole CI run took
+45 min of wall time and 331 CPU minutes (user and system time of the whole job), and the energy
+configuration's decks 18,253 s by ngspice's report: asymmetry 6,842 s for 13 runs, tones
+6,528 s, transfer 2,810 s, cmp_offset 951 s for 30 samples, startup 521 s, dc_offset 308 s,
+delay 278 s and stability 16 s. That is over the 240 CPU minute aim, and a 2-core machine would
+take about 165 minutes, over CI's 120 (signoff/pending, ci_cost). The seconds depend on how
+busy the machine was. The per-run table is ``ci_cost.rst``.

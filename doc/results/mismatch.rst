@@ -2,9 +2,10 @@ Mismatch and corner-crossing records
 ====================================
 
 The mismatch records below are on the extracted channel in the whole unit at tt, with the other
-blocks on their schematic, at commit 7fc5dab. The 30-seed dc_offset record and the 10-seed
+blocks on their schematic. The 30-seed dc_offset record and the 10-seed
 transfer record were made outside CI with ``make mismatch-offset`` and
-``make mismatch-transfer`` (``mismatch_offset.rst``, ``mismatch_transfer.rst``). The asymmetry
+``make mismatch-transfer`` (``mismatch_offset.rst``, ``mismatch_transfer.rst``) at commit 7fc5dab, whose circuits and layout
+are those of commit de35d13. The asymmetry
 and comparator offset spreads are the asymmetry_mismatch and comparator_offset_sigma samples of
 the CI run (``ci_asymmetry.rst``, ``ci_cmp_offset.rst``). The 30-seed asymmetry record
 (``make mismatch-asymmetry``) was not rerun on this design; its table is of the design before the
@@ -23,13 +24,13 @@ Mismatch runs
      - Aim or limit
    * - asymmetry_mismatch, channel a alone
      - 10
-     - @ASYM@
-     - the CI run of commit 7fc5dab, extracted channel in the unit
+     - 0.001 to 0.499 %, mean 0.178 %, sigma 0.186 %, all 10 ran (worst single period in ``ci_asymmetry.rst``)
+     - the CI run of commit de35d13, extracted channel in the unit
      - limit 1.5 % each, aim 0.5 %
    * - comparator_offset_sigma
      - 30
-     - @CMP@
-     - the CI run of commit 7fc5dab, extracted channel alone with its bias bank and one summing
+     - sigma 1.90 mV, mean −0.096 mV, −4.03 to +3.82 mV, all 30 ran (1.54 mV on the channel's schematic before)
+     - the CI run of commit de35d13, extracted channel alone with its bias bank and one summing
        input
      - limit 2 mV
    * - unit_offset, ±20 mV DC

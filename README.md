@@ -28,8 +28,12 @@ signal passes unchanged while the transconductor's offset and the difference of 
 standing output currents alternate at 4.096 kHz and average out. This holds for every input,
 DC and quiet ones included. The comparator (CMP) is not chopped, because its offset costs only
 (Vos/A)²/2 of asymmetry. It senses the pins directly and steers the pass-switch rectifier (REC),
-which delivers the rectified current to its own summing mirror (SUM). The unit has 527 MOS
-instances, every ratio a count of identical units, and no series chain deeper than four units.
+which delivers the rectified current to its own summing mirror (SUM). Each rectifier takes its
+flip input's standing current back out of its own output with two sinks that the chop clock
+swaps, and each summing input's bias comes from the same diode as the pedestal source, so the
+quiet output pedestal depends on no match between bias branches (doc/sizing/pedestal.rst). The
+unit has 582 MOS instances on the schematic, every ratio a count of identical units, and no
+series chain deeper than four units.
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
@@ -46,63 +50,68 @@ means are not smoothed. Figures taken at DC are averaged over whole chop periods
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty HOME, at commit 764fe0e.
-It ran `signoff run` on both configurations with ngspice 45 and the kit's sg13_hv models: the
-whole unit on its schematic, the comparator's rows on the channel alone with its bias bank, one
-summing input and the chop clocks (schematic), and the drawn channel alone extracted. The corners
-are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, resistors and capacitors wcs) and fast_hot
-(ff, 3.6 V, 85 °C, bcs). The job exited 0, both configurations ended SIGNOFF PASS, every planted
-fault was caught, every run finished, and every operating point converged by gmin stepping,
-with no "stepping failed" line in any log. It took 27 min of wall time and 187 CPU minutes on this machine's 8
-cores (user and system time of the whole job), within the aim of 240 CPU minutes, so on a 2-core
-machine it would take about 94 minutes, inside CI's 120. The tables `doc/results/ci_*.rst` (`make records`) and the
-datasheet `doc/datasheet.rst` (`make datasheet`) are generated from this run. SIGNOFF OPEN would
-not be a sign-off: only SIGNOFF PASS is.
+The figures below come from one `.ci/run` on a clean clone with an empty HOME, at commit de35d13.
+It ran `signoff run` on both configurations with ngspice 45 and the kit's sg13_hv models. Every
+bench of the whole unit simulated the drawn channel extracted by Magic (capacitance only) and the
+schematic of the bias bank, summing mirror and IV converter. The comparator's rows ran on the
+extracted channel alone with its bias bank, one summing input and the chop clocks, and
+signoff/channel.toml judged the drawn channel alone (DRC, LVS, extraction and comparator_delay).
+The corners are tt (3.3 V, 27 °C), slow_cold (ss, 3.0 V, −40 °C, resistors and capacitors wcs)
+and fast_hot (ff, 3.6 V, 85 °C, bcs). The job exited 0, both configurations ended SIGNOFF PASS,
+every planted fault was caught, every run finished, and every operating point converged by gmin
+stepping. It took 45 min of wall time and 331 CPU minutes on this machine's 8 cores (user and
+system time of the whole job), within CI's 120 minutes here but over the specification's 30-minute
+aim and the plan's 240 CPU minutes, so a 2-core machine would take about 165 minutes (signoff/pending,
+ci_cost). The tables `doc/results/ci_*.rst` (`make records`) and the datasheet
+`doc/datasheet.rst` (`make datasheet`) are generated from this run. SIGNOFF OPEN would not be a
+sign-off: only SIGNOFF PASS is.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | Netlist, run | Status |
 |---|---|---|---|---|---|---|
-| function_typical, function (tones) | ≤ 2 % | 0.130 % | 0.163 % | 0.014 % | schematic unit, CI run | met |
-| power, larger of tones and quiet (tones) | ≤ 15 µW at tt | 12.47 µW (quiet) | 10.30 µW | 14.69 µW | schematic unit, CI run | met |
-| transfer (transfer) | ≤ 3 % | 1.05 %, gain 1.041 V/V | 0.95 %, 1.093 V/V | 1.95 %, 0.966 V/V | schematic unit, CI run | met |
-| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | 0.0030 % | 0.0100 % | 0.0002 % | schematic unit, CI run | met; asymmetry_typical (≤ 0.3 %) met |
-| asymmetry_mismatch, 10 seeds at tt | ≤ 1.5 % each | 0.013 to 0.647 %, mean 0.221 % | | | schematic unit, CI run | met |
-| comparator_delay (delay) | ≤ 5 µs | 1.12 µs | 0.99 µs | 1.23 µs | schematic channel alone, CI run | met |
-| comparator_delay, drawn channel (channel.toml) | ≤ 5 µs | 2.99 µs | 2.66 µs | 3.27 µs | extracted channel alone, CI run | met, SIGNOFF PASS |
-| comparator_offset_sigma, 30 seeds at tt (cmp_offset) | ≤ 2 mV | 1.54 mV (−2.76 to +3.94 mV) | | | schematic channel alone, CI run | met |
-| unit_offset (dc_offset) | ≤ 1 mV | 0.00028 mV | 0.00048 mV | 0.00014 mV | schematic unit, CI run | met |
-| output_stability (stability) | ≥ 45° | 63.0° | 71.2° | 57.0° | schematic, CI run | met |
-| buffer_startup (startup) | ≤ 100 µs | 0.66 µs | 1.53 µs | 0.14 µs | schematic unit, CI run | met |
-| model_agreement (model) | ≤ 1 % | 0.012 % | 0.004 % | 0.009 % | model against the schematic unit, CI run | met |
-| model_dynamic_range (model, stretch) | ≥ 40 dB | 39.1 dB | 38.7 dB | 37.1 dB | model, CI run | printed, unmet (gates nothing) |
+| function_typical, function (tones) | ≤ 2 % | 0.013 % | 0.007 % | 0.042 % | extracted channel in the unit, CI run | met |
+| power, larger of tones and quiet (tones) | ≤ 15 µW at tt | 12.58 µW (quiet) | 10.40 µW | 14.83 µW | extracted channel in the unit, CI run | met |
+| transfer (transfer) | ≤ 3 % | 0.26 %, gain 1.037 V/V | 0.67 %, 1.089 V/V | 0.91 %, 0.962 V/V | extracted channel in the unit, CI run | met |
+| asymmetry (asymmetry, channel a alone) | ≤ 1.5 % | 0.0002 % | 0.0077 % | 0.0093 % | extracted channel in the unit, CI run | met; asymmetry_typical (≤ 0.3 %) met |
+| asymmetry_mismatch, 10 seeds at tt | ≤ 1.5 % each | 0.001 to 0.499 %, mean 0.178 % | | | extracted channel in the unit, CI run | met |
+| comparator_delay (delay) | ≤ 5 µs | 3.02 µs | 2.69 µs | 3.30 µs | extracted channel alone with its bias bank, CI run (energy.toml and channel.toml alike) | met, SIGNOFF PASS in both |
+| comparator_offset_sigma, 30 seeds at tt (cmp_offset) | ≤ 2 mV | 1.90 mV (−4.03 to +3.82 mV) | | | extracted channel alone with its bias bank, CI run | met |
+| unit_offset (dc_offset) | ≤ 1 mV | 0.015 mV | 0.021 mV | 0.011 mV | extracted channel in the unit, CI run | met |
+| output_stability (stability) | ≥ 45° | 63.7° | 71.9° | 57.9° | schematic of the summing mirror and IV converter, CI run | met |
+| buffer_startup (startup) | ≤ 100 µs | 1.30 µs | 2.86 µs | 0.50 µs | extracted channel in the unit, CI run | met |
+| model_agreement (model) | ≤ 1 % | 0.109 % | 0.004 % | 0.167 % | model from schematic block benches, against the extracted channel in the unit, CI run | met |
+| model_dynamic_range (model, stretch) | ≥ 40 dB | 42.3 dB | 40.6 dB | 40.5 dB | model, CI run | met |
 
 The planted faults were caught: `tests/faults/unequal_beta.patch` (a second unit in series with
-one cross-coupled decision device) by comparator_delay, `tests/faults/miller_cap_on_x.patch` (the
-IV converter's Miller capacitor on the first stage's output) by output_stability, and the layout
+one cross-coupled decision device, in the schematic and in the layout script alike, so that the
+extracted channel carries it) by comparator_delay, `tests/faults/miller_cap_on_x.patch` (the IV
+converter's Miller capacitor on the first stage's output) by output_stability, and the layout
 fault `tests/faults/cross_gate_on_drain_track.patch` by the channel's LVS.
 
-In the asymmetry and start-up benches the quiet channels b and c sit 2 mV above the common mode.
-Exactly at the common mode their comparators were kicked across at every chop edge, which
-tripled the time points and made the earlier nominal asymmetry of 0.061 % at tt; off balance it
-is 0.003 % (design notes, Quiet comparators at the chop edges). The transient tolerances are
-reltol = 1e-4, abstol = 1e-14, chgtol = 1e-16 and trtol = 1. Two whole runs of the benches of
-commit 5d969a4, one with the tighter reltol = 5e-5 and chgtol = 1e-17 and one with the present
-tolerances (that commit's CI run), differ by less than a tenth of each figure's margin
-(`doc/results/tolerances.rst`); that commit differs from this one only in the start of the
-asymmetry bench. The runs that once stopped at comparator decisions (tones,
-transfer and delay at slow_cold, asymmetry seed 10 and cmp_offset seed 14) ran to the end in this
-run and again with the maximum time step at ×0.98 and ×1.02 and the stop time at +0.01 %
-(`make robustness`, `doc/results/robustness.rst`, 20 of 20 runs). No figure moved by more than
-2 parts in 10⁴ of its own value. The variants of the four cases whose decks are the same, byte for
-byte, in the CI runs of commits 5d969a4 and 764fe0e were simulated once, from the former; the
-asymmetry case was simulated from this run.
+The quiet-input pedestal and the 10 mV point under mismatch are design aims that gate nothing.
+On the extracted channel in the unit at tt (make mismatch-offset and make mismatch-transfer,
+commit 7fc5dab, whose circuits and layout are those of this run) the pedestal spreads from
+−4.02 to +3.87 mV (sigma 1.80 mV, 16 of 30 seeds outside ±1 mV) and the 10 mV point from −19.3
+to +8.8 % (sigma 8.6 %, 9 of 10 seeds outside ±3 %), so both aims are missed. The previous
+design gave a pedestal sigma of 3.1 to 3.9 mV. What is left is the 2:1 summing mirrors and the
+IV OTA's own offset (`doc/results/pedestal_budget.rst`, `doc/results/mismatch.rst`). The nominal
+pedestal is 0.055, −0.031 and 0.254 mV at tt, slow_cold and fast_hot (dc_offset, CI run).
 
-The cost of every bench, before the unit was made leaner, in the first CI run of the lean unit
-and in this run, is in `doc/results/cost.rst`, and every run's cost in `doc/results/ci_cost.rst`.
-The longer mismatch records and the corner crossings are in `doc/results/mismatch.rst`: the
-30-seed dc_offset record was run on this design's circuits (pedestal sigma 3.9 mV, 25 of 30 seeds
-outside the ±1 mV aim, unit offset within 0.0006 mV), the asymmetry and transfer records are of
-the earlier design, and in the crossings every block works except the summing mirror's residue
-at ff, 3.6 V, 85 °C with wcs passives (−52.9 pA against its own 40 pA bound).
+The cost of every run is in `doc/results/ci_cost.rst`. The unit simulates 687 MOS instances with
+the channel extracted, 105 of them the drawn channels' dummy devices. The time points are close
+to those of the schematic unit (tones 120,043 at tt against 128,254, transfer 52,445 against
+49,047, asymmetry 28,068 against 26,693 in the CI run of commit 764fe0e), but each point costs
+1.5 to 1.7 times as much, so the tones runs take about 2,200 s each and the 13 asymmetry runs
+about 530 s each.
+CI is therefore over its aims of 30 minutes and 240 CPU minutes. The dummy devices are a fifth of
+the instances, and the tones and asymmetry benches two thirds of the CPU time. The
+first redraw let the chop clock's trunks cross the comparator, which nearly doubled the time
+points. Grounding the coupling capacitors group by group found the cause, and the rectifier now
+sits between the transconductor and the comparator (design notes, Clock trunks across the
+comparator). The transient tolerances are reltol = 1e-4, abstol = 1e-14, chgtol = 1e-16 and
+trtol = 1, as before. The robustness and tolerance comparisons (`doc/results/robustness.rst`,
+`doc/results/tolerances.rst`) were made on the schematic unit of commits 5d969a4 and 764fe0e and
+were not rerun with the extracted channel. The corner crossings of every block were rerun on the
+present circuits, and every block works at every crossing (`doc/results/crossings.rst`).
 
 ## Using it
 
@@ -111,7 +120,7 @@ SG13G2 kit under `PDK_ROOT` and `signoff`:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: installs the Python packages, draws the channel, then runs the three-tone bench of the whole unit at the typical corner, printing a line a minute while ngspice runs and the figures at the end (24 minutes at tt in the CI run, 1,413 CPU s, where it shared the machine with seven other runs) |
+| `make sim` | the main job: installs the Python packages, draws the channel, then runs the three-tone bench of the whole unit at the typical corner, printing a line a minute while ngspice runs and the figures at the end (2,092 CPU s at tt in the CI run, where it shared the machine with other runs) |
 | `make test` | installs the Python packages and runs the tests of the measurement code |
 
 Other targets:
@@ -133,7 +142,7 @@ Other targets:
 
 ## Channel layout
 
-The channel (chopper, transconductor, comparator and rectifier) is drawn by `layout/channel.py`, a
+The channel (chopper, transconductor, rectifier and comparator) is drawn by `layout/channel.py`, a
 KLayout script that places the kit's PCells (nmosHV, pmosHV, rhigh, ntap1, ptap1) in rows. Every
 net of a row has one straight Metal2 track in the channel above it, reached by Metal1 stubs, and
 nets that span rows are joined by Metal3 trunks placed next to their pins. Series strings are
@@ -141,24 +150,26 @@ joined on Metal2 at the device, and the degeneration resistors form one horizont
 with a dummy line above and below. Matched groups are interdigitated or common-centroid with
 dummies at both ends: the transconductor's pair (A B B A over its two source wells), its tails
 (interleaved over two rows about the bias diode) and its output mirrors, the comparator's pair and
-sinks (A B over B A), its decision quad (diodes outside, cross pair inside), and the chopper's
-gates. Substrate rings enclose the transconductor and the comparator.
+sinks (A B over B A), its decision quad (diodes outside, cross pair inside), the chopper's
+gates, the rectifier's two standing sinks about their replica (a b r r b a) and its flip mirror
+strings (in out out in). The rectifier sits between the transconductor and the comparator, so
+the chop clock's trunks never cross the comparator. Substrate rings enclose the transconductor
+and the comparator. The flip input F, which the asymmetry bench probes, carries the text xrec_f
+on Metal2, its name in the extraction.
 
 ![Channel layout](doc/images/channel_layout.png)
 
 | Figure | Value (`signoff run signoff/channel.toml` in the CI run above, extracted channel) |
 |---|---|
-| size | 268 × 247 µm (66,164 µm²; 61,720 µm² before the leaner units) |
+| size | 268 × 258 µm (69,226 µm²; 66,164 µm² before the swapped sinks) |
 | DRC (kit deck) | no violation |
-| LVS | 159 devices and 11 ports match |
-| wiring capacitance (`channel.wiring_fF`) | 1,471 fF (2,081 fF before) |
-| comparator_delay at tt, slow_cold, fast_hot | 2.99, 2.66 and 3.27 µs (at most 5 µs, aim 3.3 µs; 4.09, 3.52 and 4.80 µs before) |
+| LVS | 138 devices after merging and 11 ports match |
+| wiring capacitance (`channel.wiring_fF`) | 1,574 fF (1,471 fF before) |
+| comparator_delay at tt, slow_cold, fast_hot | 3.02, 2.69 and 3.30 µs (at most 5 µs, aim 3.3 µs) |
 | layout fault `cross_gate_on_drain_track` | caught by LVS |
 
-The drawn blocks carry no estimated wire loads, since the extraction gives their wiring. The
-whole unit's benches still simulate the channel's schematic (pending row
-channel_in_unit_extracted), and the comparator's delay on the schematic reads about 2.4 times
-lower than extracted (1.12 against 2.99 µs at tt).
+The drawn blocks carry no estimated wire loads, since the extraction gives their wiring. Every
+bench of the whole unit simulates the extracted channel.
 
 ## Sign-off
 
@@ -182,6 +193,7 @@ and `signoff/channel.toml` (the drawn channel alone, kind analog), which include
 | `doc/results/robustness.rst` | the former stop cases with the time step and the stop time moved |
 | `doc/results/mismatch.rst` | the longer mismatch runs and the corner crossings, with the design each was made on |
 | `doc/sizing/comparator.rst` | the comparator's sizing from gm/ID to W and L, and its offset budget |
+| `doc/sizing/pedestal.rst`, `doc/results/pedestal_budget.rst` | the sizing of the rectifier's standing sinks and the summing mirror's bias, and the pedestal's mismatch budget by device group (`make pedestal-budget`) |
 | `doc/design_review.rst`, `doc/design_notes.rst` | review findings with their covering runs, and the design failures with their causes and fixes |
 
 ## Layout of the repository
