@@ -407,3 +407,22 @@ doc/sizing/pedestal.rst), and who worked the cases by hand.
      - Checked. Eight or more series units fail the operating point's Newton iterations in
        ngspice, four do not; the strings keep their headroom.
      - make crossings at ss, 3.0 V, −40 °C: summing mirror ratio 0.500 at 10 nA, 0.028 % change to 70 nA, s at 0.78 V at 70 nA; rectifier symmetry 0.011 %.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - R14
+     - Documents gave 100 nA into iref, though the benches' 100 MΩ lies across the source, and
+       no ripple at nominal, though chop edges leave short excursions on vout.
+     - misleads a user
+     - README and datasheet reworded.
+     - None, words only.

@@ -782,7 +782,9 @@ def build(run_folder, out, channel_folder=None, results=None):
         ["supply", f"{min(supplies):.1f} to {max(supplies):.1f} V", "3.3 V at tt"],
         ["temperature", f"{number(min(temperatures))} to {number(max(temperatures))} °C", "27 °C at tt"],
         ["inputs", "about 1.5 V, ±150 mV linear", "each through 50 kΩ, vcm too"],
-        ["reference", "100 nA into iref from vdd", "bench source of 100 MΩ ∥ 0.5 pF"],
+        ["reference",
+         "100 nA source from vdd with 100 MΩ ∥ 0.5 pF across it, so 100 nA + (vdd − v(iref))/100 MΩ flows into iref",
+         "every figure here is taken so. With exactly 100 nA into iref the comparator is slower and the unit draws less"],
         ["chop clock", "4.096 kHz, complementary, 50 % duty", "2 kΩ drivers, 20 ns edges"],
         ["load", "1 pF on vout", "cap_cmim, 25.8 µm square, as in every testbench"],
     ]

@@ -40,13 +40,15 @@ series chain deeper than four units.
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V | −40 to 85 °C |
 | in_a, in_b, in_c | input | 1.5 V ± 150 mV | from the filter bank through 50 kΩ |
 | vcm | input | 1.5 V | the filter bank's common mode, decoupled inside by a 40 µm MIM |
-| iref | input | 100 nA into the pin | from vdd |
+| iref | input | 100 nA into the pin | from vdd, and the benches add 100 MΩ across the source (datasheet, Operating conditions) |
 | clk, clkb | input | 0 / vdd | complementary chop phases, 4.096 kHz, 50 % duty |
 | vout | output | vcm to vcm + 0.5 V | loaded by the detector (1 pF in every bench) |
 
 The chopped standing error shows on vout as a square ripple at the chop rate whose size is set by
-each part's mismatch (zero at nominal). Cf is not enlarged to filter it, so that the half-cycle
-means are not smoothed. Figures taken at DC are averaged over whole chop periods.
+each part's mismatch (zero at nominal). Each chop edge also leaves a short excursion on vout, at
+nominal devices too (the ticks of the datasheet's tones plot). Cf is not enlarged to filter the
+ripple, so that the half-cycle means are not smoothed. Figures taken at DC are averaged over whole
+chop periods.
 
 ## Results
 
